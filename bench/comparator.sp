@@ -1,4 +1,4 @@
-vco_comparator decision time and sign, thirteen enables
+vco_comparator decision time and sign, fifteen enables
 
 * supplies, the cell on its own source
 vsupply vdd 0 {vdd}
@@ -11,10 +11,12 @@ vcm cm_src 0 {0.7*vdd}
 rcm cm_src cm 100
 vstep_p step_p cm pwl(0 0 50n 0 51n 0.1 175n 0.1 176n 0.00039 300n 0.00039 301n -0.1 425n -0.1 426n -0.00039
 + 550n -0.00039 551n 0.2 675n 0.2 676n 0.00039 800n 0.00039 801n -0.2 925n -0.2 926n -0.00039 1050n -0.00039
-+ 1051n 0.375 1175n 0.375 1176n 0.00039 1300n 0.00039 1301n -0.375 1425n -0.375 1426n -0.00039 1550n -0.00039 1551n 0)
++ 1051n 0.375 1175n 0.375 1176n 0.00039 1300n 0.00039 1301n -0.375 1425n -0.375 1426n -0.00039 1550n -0.00039 1551n 0
++ 1675n 0 1676n 0.000195 1800n 0.000195 1801n -0.000195)
 vstep_n step_n cm pwl(0 0 50n 0 51n -0.1 175n -0.1 176n -0.00039 300n -0.00039 301n 0.1 425n 0.1 426n 0.00039
 + 550n 0.00039 551n -0.2 675n -0.2 676n -0.00039 800n -0.00039 801n 0.2 925n 0.2 926n 0.00039 1050n 0.00039
-+ 1051n -0.375 1175n -0.375 1176n -0.00039 1300n -0.00039 1301n 0.375 1425n 0.375 1426n 0.00039 1550n 0.00039 1551n 0)
++ 1051n -0.375 1175n -0.375 1176n -0.00039 1300n -0.00039 1301n 0.375 1425n 0.375 1426n 0.00039 1550n 0.00039 1551n 0
++ 1675n 0 1676n -0.000195 1800n -0.000195 1801n 0.000195)
 
 * 300 ohm into 3.2 pF settles a 0.375 V step well inside the 31 ns before EN
 rdac_p step_p inp 300
@@ -44,7 +46,7 @@ xload_done done_load done vdd 0 sg13g2_inv_1
 xload_dec dec_load dec vdd 0 sg13g2_inv_1
 
 .save v(en) v(done) v(dec) i(vcell) i(vref)
-.tran 2n 1675n
+.tran 2n 1925n
 
 * decision time of each enable
 .meas tran t1 trig v(en) val={0.5*vdd} rise=1 td=50n targ v(done) val={0.5*vdd} rise=1 td=50n
@@ -60,6 +62,8 @@ xload_dec dec_load dec vdd 0 sg13g2_inv_1
 .meas tran t11 trig v(en) val={0.5*vdd} rise=1 td=1300n targ v(done) val={0.5*vdd} rise=1 td=1300n
 .meas tran t12 trig v(en) val={0.5*vdd} rise=1 td=1425n targ v(done) val={0.5*vdd} rise=1 td=1425n
 .meas tran t13 trig v(en) val={0.5*vdd} rise=1 td=1550n targ v(done) val={0.5*vdd} rise=1 td=1550n
+.meas tran t14 trig v(en) val={0.5*vdd} rise=1 td=1675n targ v(done) val={0.5*vdd} rise=1 td=1675n
+.meas tran t15 trig v(en) val={0.5*vdd} rise=1 td=1800n targ v(done) val={0.5*vdd} rise=1 td=1800n
 
 * DEC just before each enable falls
 .meas tran d1 find v(dec) at=174n
@@ -75,13 +79,15 @@ xload_dec dec_load dec vdd 0 sg13g2_inv_1
 .meas tran d11 find v(dec) at=1424n
 .meas tran d12 find v(dec) at=1549n
 .meas tran d13 find v(dec) at=1674n
+.meas tran d14 find v(dec) at=1799n
+.meas tran d15 find v(dec) at=1924n
 
-.meas tran decision_ns param='1e9*max(max(max(max(t1,t2),max(t3,t4)),max(max(t5,t6),max(t7,t8))),max(max(max(t9,t10),max(t11,t12)),t13))'
-.meas tran late param='(t1>90n)+(t2>90n)+(t3>90n)+(t4>90n)+(t5>90n)+(t6>90n)+(t7>90n)+(t8>90n)+(t9>90n)+(t10>90n)+(t11>90n)+(t12>90n)+(t13>90n)'
-.meas tran wrong param='(d1<0.5*vdd)+(d2<0.5*vdd)+(d3>0.5*vdd)+(d4>0.5*vdd)+(d5<0.5*vdd)+(d6<0.5*vdd)+(d7>0.5*vdd)+(d8>0.5*vdd)+(d9<0.5*vdd)+(d10<0.5*vdd)+(d11>0.5*vdd)+(d12>0.5*vdd)'
+.meas tran decision_ns param='1e9*max(max(max(max(t1,t2),max(t3,t4)),max(max(t5,t6),max(t7,t8))),max(max(max(t9,t10),max(t11,t12)),max(t13,max(t14,t15))))'
+.meas tran late param='(t1>90n)+(t2>90n)+(t3>90n)+(t4>90n)+(t5>90n)+(t6>90n)+(t7>90n)+(t8>90n)+(t9>90n)+(t10>90n)+(t11>90n)+(t12>90n)+(t13>90n)+(t14>90n)+(t15>90n)'
+.meas tran wrong param='(d1<0.5*vdd)+(d2<0.5*vdd)+(d3>0.5*vdd)+(d4>0.5*vdd)+(d5<0.5*vdd)+(d6<0.5*vdd)+(d7>0.5*vdd)+(d8>0.5*vdd)+(d9<0.5*vdd)+(d10<0.5*vdd)+(d11>0.5*vdd)+(d12>0.5*vdd)+(d14<0.5*vdd)+(d15>0.5*vdd)'
 .meas tran errors param='late+wrong'
 
-* cell power over the thirteen slots
-.meas tran cell_power avg par('-i(vcell)*vdd-i(vref)*vrefp') from=50n to=1675n
+* cell power over the fifteen slots
+.meas tran cell_power avg par('-i(vcell)*vdd-i(vref)*vrefp') from=50n to=1925n
 .meas tran cell_uw param='cell_power*1e6'
 .end

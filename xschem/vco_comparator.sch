@@ -287,13 +287,6 @@ C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1190 -1220 2 0 {name=l170 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1190 -1200 2 0 {name=l171 sig_type=std_logic lab=qpb}
 T {fires when the other ring is late} 1130 -1155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1000 0 0 {name=xarbp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1010 -1020 0 0 {name=l172 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 1010 -1000 0 0 {name=l173 sig_type=std_logic lab=ntb}
-C {lab_pin.sym} 1010 -980 0 0 {name=l174 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1190 -1020 2 0 {name=l175 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 1190 -1000 2 0 {name=l176 sig_type=std_logic lab=apb}
-T {bang-bang arbiter, n side is a matched dummy} 1130 -955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MS1N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -770 2 0 {name=l177 sig_type=std_logic lab=nrs1}
 C {lab_pin.sym} 1080 -800 0 0 {name=l178 sig_type=std_logic lab=dn}
@@ -460,25 +453,11 @@ C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2450 -820 2 0 {name=l279 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2450 -800 2 0 {name=l280 sig_type=std_logic lab=qnb}
 T {fires when the other ring is late} 2390 -755 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -600 0 0 {name=xarbn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2270 -620 0 0 {name=l281 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 2270 -600 0 0 {name=l282 sig_type=std_logic lab=ptb}
-C {lab_pin.sym} 2270 -580 0 0 {name=l283 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2450 -620 2 0 {name=l284 sig_type=std_logic lab=an}
-C {lab_pin.sym} 2450 -600 2 0 {name=l285 sig_type=std_logic lab=anb}
-T {bang-bang arbiter, n side is a matched dummy} 2390 -555 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_and2_1.sym} 2360 -400 0 0 {name=xloop VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2300 -420 0 0 {name=l286 sig_type=std_logic lab=pt}
 C {lab_pin.sym} 2300 -380 0 0 {name=l287 sig_type=std_logic lab=nt}
 C {lab_pin.sym} 2420 -400 2 0 {name=l288 sig_type=std_logic lab=LOOP}
 T {lagging ring rate} 2390 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -200 0 0 {name=xforce VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2270 -220 0 0 {name=l289 sig_type=std_logic lab=FORCE}
-C {lab_pin.sym} 2270 -200 0 0 {name=l290 sig_type=std_logic lab=ap}
-C {lab_pin.sym} 2270 -180 0 0 {name=l291 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2450 -220 2 0 {name=l292 sig_type=std_logic lab=fdec}
-C {lab_pin.sym} 2450 -200 2 0 {name=l293 sig_type=std_logic lab=fdecb}
-T {arbiter state at FORCE} 2390 -155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 0 0 0 {name=xforced VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2270 -20 0 0 {name=l294 sig_type=std_logic lab=FORCE}
 C {lab_pin.sym} 2270 0 0 0 {name=l295 sig_type=std_logic lab=VDD}
@@ -494,10 +473,10 @@ C {lab_pin.sym} 2420 200 2 0 {name=l302 sig_type=std_logic lab=DONE}
 T {natural or forced} 2390 245 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_a21o_1.sym} 2360 400 0 0 {name=xdec VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2280 360 0 0 {name=l303 sig_type=std_logic lab=fdec}
-C {lab_pin.sym} 2280 400 0 0 {name=l304 sig_type=std_logic lab=qnb}
+C {lab_pin.sym} 2280 400 0 0 {name=l304 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 2280 440 0 0 {name=l305 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2440 400 2 0 {name=l306 sig_type=std_logic lab=DEC}
-T {a natural decision overrides the arbiter} 2390 445 0 0 0.2 0.2 {}
+T {arbiter counts only when forced} 2390 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2360 600 0 0 {name=CWDONE model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2360 570 2 0 {name=l307 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2360 630 2 0 {name=l308 sig_type=std_logic lab=VSS}
@@ -510,3 +489,52 @@ C {sg13g2_pr/cap_cpara.sym} 2780 -1000 0 0 {name=CWLOOP model=cparasitic C=3f sp
 C {lab_pin.sym} 2780 -1030 2 0 {name=l311 sig_type=std_logic lab=LOOP}
 C {lab_pin.sym} 2780 -970 2 0 {name=l312 sig_type=std_logic lab=VSS}
 T {output wire} 2810 -955 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1200 0 0 {name=xmutp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3140 -1220 0 0 {name=l1001 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 3140 -1180 0 0 {name=l1002 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 3260 -1200 2 0 {name=l1003 sig_type=std_logic lab=gp}
+T {mutex, first tap up wins} 3230 -1155 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1000 0 0 {name=xmutn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3140 -1020 0 0 {name=l1004 sig_type=std_logic lab=nt}
+C {lab_pin.sym} 3140 -980 0 0 {name=l1005 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3260 -1000 2 0 {name=l1006 sig_type=std_logic lab=gn}
+T {mutex, first tap up wins} 3230 -955 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -800 0 0 {name=xgrantp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3160 -800 0 0 {name=l1007 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 3240 -800 2 0 {name=l1008 sig_type=std_logic lab=wp}
+T {grant buffer} 3230 -755 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -600 0 0 {name=xgrantn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3160 -600 0 0 {name=l1009 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 3240 -600 2 0 {name=l1010 sig_type=std_logic lab=wn}
+T {matched load, output unused} 3230 -555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -1200 0 0 {name=xrd1 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -1200 0 0 {name=l1011 sig_type=std_logic lab=LOOP}
+C {lab_pin.sym} 3640 -1200 2 0 {name=l1012 sig_type=std_logic lab=ld1}
+T {mutex settles before the capture edge} 3630 -1155 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -1000 0 0 {name=xrd2 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -1000 0 0 {name=l1013 sig_type=std_logic lab=ld1}
+C {lab_pin.sym} 3640 -1000 2 0 {name=l1014 sig_type=std_logic lab=ld2}
+T {capture delay} 3630 -955 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -800 0 0 {name=xrd3 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -800 0 0 {name=l1015 sig_type=std_logic lab=ld2}
+C {lab_pin.sym} 3640 -800 2 0 {name=l1016 sig_type=std_logic lab=ld3}
+T {capture delay} 3630 -755 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -600 0 0 {name=xrd4 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -600 0 0 {name=l1017 sig_type=std_logic lab=ld3}
+C {lab_pin.sym} 3640 -600 2 0 {name=l1018 sig_type=std_logic lab=ld4}
+T {capture delay} 3630 -555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -400 0 0 {name=xrd5 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -400 0 0 {name=l1019 sig_type=std_logic lab=ld4}
+C {lab_pin.sym} 3640 -400 2 0 {name=l1020 sig_type=std_logic lab=ld5}
+T {capture delay} 3630 -355 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -200 0 0 {name=xrd6 VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3560 -200 0 0 {name=l1021 sig_type=std_logic lab=ld5}
+C {lab_pin.sym} 3640 -200 2 0 {name=l1022 sig_type=std_logic lab=rclk}
+T {capture delay} 3630 -155 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3600 0 0 0 {name=xarb VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 3510 -20 0 0 {name=l1023 sig_type=std_logic lab=rclk}
+C {lab_pin.sym} 3510 0 0 0 {name=l1024 sig_type=std_logic lab=wp}
+C {lab_pin.sym} 3510 20 0 0 {name=l1025 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3690 -20 2 0 {name=l1026 sig_type=std_logic lab=fdec}
+C {lab_pin.sym} 3690 0 2 0 {name=l1027 sig_type=std_logic lab=fdecb}
+T {winner of the last loop} 3630 45 0 0 0.2 0.2 {}
