@@ -139,3 +139,54 @@ Second set of cases
        (echelon_eye_logic), used by the transistor netlist. LOOP is to be
        constrained as a 2.5 ns clock in the flow.
      - The flow is not built yet.
+
+Review of the first circuit
+---------------------------
+
+The schematic converter was read again once it converted at typical.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Forced decisions came from one flop clocked by one ring, so its setup
+       time set the forced threshold (-0.39 mV decided 1 at typ, -0.098 mV
+       at slow_cold). The trim search, which works on forced decisions,
+       trimmed that bias and its drift.
+     - serious
+     - A mutex of two cross-coupled NAND gates, into which both taps race,
+       with matched loads on both grants, sampled once a loop after LOOP
+       rises.
+     - Bench comparator at every corner (+0.39 and -0.39 mV, both forced,
+       counted in errors).
+   * - C2
+     - The comparator bench follows each large input with a small one of the
+       same sign, the easy case for memory.
+     - minor
+     - Small inputs of the opposite sign after each large one.
+     - Not built yet, listed in signoff/pending.
+   * - C3
+     - The static levels at typ stopped with 'timestep too small' at 1.99 us.
+     - serious
+     - Both arbiter flops went metastable together at lockstep ring edges
+       and were replaced (C1). A second stop in the trim search at
+       slow_cold, at lockstep ring edges again, is passed with gmin at
+       1e-10 (see the design failures).
+     - Bench static at typ, slow_cold and fast_hot.
+   * - C4
+     - The forced decision takes 70 ns at slow_cold on the schematic, and
+       extraction adds delay inside a 90.6 ns window.
+     - serious
+     - Keep 10 ns of margin after extraction.
+     - Not built yet (the core is not drawn).
+   * - C5
+     - A whole CI run takes far longer than the 30 minutes aimed at.
+     - minor
+     - Fewer devices where they do nothing (the 22-transistor dac_switch).
+     - CI time in the README. Not mended yet, listed in signoff/pending.

@@ -123,10 +123,37 @@ Comparator stopped the front-end run with 'timestep too small'
    2 or 3, so the configuration sets 3.
 
 Static levels stopped with 'timestep too small'
-   The static levels run at typ, with xtrtol at 3, stopped near 2 us, in a
-   trial close to balance. Cut to 2.1 us, the same deck ran through with
-   xtrtol at 1 or 2, and with gmin=1e-10 at 3. No change is applied yet, so
-   static_after_trim stays pending.
+   The static levels run at typ, with xtrtol at 3, stopped at 1.99 us in the
+   trial of bit 2 of the first level, 0.5 LSB from balance. Both rings had
+   started in lockstep and their taps rose within a picosecond of each other.
+   Each arbiter flop (a kit dfrbp_1) then sampled the other ring's tap as its
+   own clock rose, both went metastable together, and Newton failed at every
+   step down to 6e-21 s. The deck, cut at 2.1 us, ran through with the data
+   of both arbiter flops tied low. The two flops were replaced by a mutex
+   (see the next entry), and the cut deck then ran through as well.
+
+   The first trim search at slow_cold with the mutex then stopped the same
+   way at code 31, at 229 ns, on the first falling edge of the fourth stage
+   of both rings, before any tap had risen. Any small change got past that
+   point: gmin at 1e-10, xtrtol at 1 or 2, trap integration, and, as
+   diagnoses only, the mutex replaced by two inverters or the detector
+   flops' data tied low. No single node was at fault, so the configuration
+   sets gmin to 1e-10 and keeps xtrtol at 3. The comparator bench gave the
+   same figures to four digits at the three corners with and without it.
+
+Forced decisions biased toward one ring
+   With NMAX 8 on the comparator alone, -0.39 mV was forced at typ and
+   decided 1, and at slow_cold -0.098 mV gave 1. The forced decision came
+   from one flop clocked by the P ring's tap and sampling the N ring's tap,
+   so its setup time moved the forced threshold off the detector's balance
+   by 0.1 mV to more than 0.39 mV, depending on the corner. The arbiter is
+   now a mutex of two cross-coupled NAND gates into which both taps race,
+   with matched loads on both grants. A flop takes the grant once a loop,
+   clocked by LOOP through six inverters, so the mutex has settled while
+   both taps are still high. DEC takes the arbiter only while the forced
+   flag is set. Bench comparator now also enables at +0.39 and -0.39 mV,
+   both forced, and both were decided correctly at typ (40.3 ns),
+   slow_cold (54.4 and 62.2 ns) and fast_hot (26.1 ns).
 
 Static levels without the compiled logic
    In the first clean-clone run the static levels deck reached the d_cosim

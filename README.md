@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s SAR ADC hard macro on IHP SG13G2, the diagnostics converter of an optical-transceiver chip. It digitises received optical power, laser bias current and die temperature from a 1.2 V supply (1.08 V to 1.32 V) over -40 C to 85 C, with a 1.6 Vpp differential full scale. The clock (16 MHz) and the references (1.0 V and 0.2 V) come from outside the macro.
 
-The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, starved by the drain currents of an NMOS input pair on the DAC top plates, race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision by a bang-bang arbiter. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter.
+The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, starved by the drain currents of an NMOS input pair on the DAC top plates, race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter.
 
 ## Block diagram
 
