@@ -464,7 +464,7 @@ C {lab_pin.sym} 2270 0 0 0 {name=l295 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2270 20 0 0 {name=l296 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2450 -20 2 0 {name=l297 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 2450 0 2 0 {name=l298 sig_type=std_logic lab=forcedb}
-T {matches xforce delay} 2390 45 0 0 0.2 0.2 {}
+T {forced flag, held until EN falls} 2390 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_or3_1.sym} 2360 200 0 0 {name=xdone VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2300 160 0 0 {name=l299 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2300 200 0 0 {name=l300 sig_type=std_logic lab=qn}
