@@ -163,8 +163,9 @@ The schematic converter was read again once it converted at typical.
      - A mutex of two cross-coupled NAND gates, into which both taps race,
        with matched loads on both grants, sampled once a loop after LOOP
        rises.
-     - Bench comparator at every corner (+0.39 and -0.39 mV, both forced,
-       counted in errors).
+     - Bench comparator at every corner (+0.39 and -0.39 mV, counted in
+       errors). Both are forced at typ and fast_hot and decided by the
+       detector at slow_cold.
    * - C2
      - The comparator bench follows each large input with a small one of the
        same sign, the easy case for memory.

@@ -138,8 +138,12 @@ Static levels stopped with 'timestep too small'
    point: gmin at 1e-10, xtrtol at 1 or 2, trap integration, and, as
    diagnoses only, the mutex replaced by two inverters or the detector
    flops' data tied low. No single node was at fault, so the configuration
-   sets gmin to 1e-10 and keeps xtrtol at 3. The comparator bench gave the
-   same figures to four digits at the three corners with and without it.
+   sets gmin to 1e-10 and keeps xtrtol at 3. With and without it the
+   comparator bench printed the same decision_ns and errors at the three
+   corners, and the same decisions. One decision time moved: -0.39 mV at
+   slow_cold took 62.2 ns without gmin and 54.5 ns with it, against 54.4 ns
+   for +0.39 mV, so near the dead zone the timing of a single trial depends
+   on the solver by several nanoseconds.
 
 Forced decisions biased toward one ring
    With NMAX 8 on the comparator alone, -0.39 mV was forced at typ and
@@ -151,9 +155,10 @@ Forced decisions biased toward one ring
    with matched loads on both grants. A flop takes the grant once a loop,
    clocked by LOOP through six inverters, so the mutex has settled while
    both taps are still high. DEC takes the arbiter only while the forced
-   flag is set. Bench comparator now also enables at +0.39 and -0.39 mV,
-   both forced, and both were decided correctly at typ (40.3 ns),
-   slow_cold (54.4 and 62.2 ns) and fast_hot (26.1 ns).
+   flag is set. Bench comparator now also enables at +0.39 and -0.39 mV.
+   In the clean-clone CI run at commit 008deb5 (schematic) both were decided
+   correctly: forced at typ (40.3 ns) and fast_hot (26.1 ns), and by the
+   detector at slow_cold (54.5 ns).
 
 Static levels without the compiled logic
    In the first clean-clone run the static levels deck reached the d_cosim
