@@ -18,39 +18,39 @@ The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, 
 
 ## Results
 
-Figures come from the schematics (there is no drawn block yet). They were read from the bench logs of two `signoff run signoff/echelon_eye.toml` runs in clean clones, at commits 1787a6d and 2193ebd, neither of which was waited for to its verdict. The figures of both runs agree wherever both have them. Bench static failed in the first run on a path to the compiled logic, and its figures come from the second. Offsets come from 12 fixed-seed mismatch samples at each corner. Rows marked pending are on `signoff/pending` with their reasons.
+Figures come from the schematics, since no block is drawn yet. They were read from one `.ci/run` in a clean clone at commit 008deb5, with an empty HOME, which ended `SIGNOFF OPEN` (exit 0) after 62 minutes on 8 cores (318 CPU minutes). The commits after it change only documents, the label of one schematic and the listing of signoff/pending at the end of CI. Offsets come from 12 fixed-seed mismatch samples at each corner. Rows marked pending are on `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
-| conversion_typical: 8 DC levels at typ, TRIM 32 | at most 2 LSB | 1 LSB (every level one code above ideal, no LATE) | convert, typ | schematic |
-| static_after_trim: 8 DC levels after trim, every corner | at most 2 LSB | 0 LSB at slow_cold, 1 LSB at fast_hot (trim code 31 at both); no figure at typ, where the levels run stops with 'timestep too small' | static | schematic (pending) |
-| comparator_time: longest decision incl. forced | at most 120 ns | 26.0 / 40.3 / 70.1 ns (fast_hot / typ / slow_cold) | comparator | schematic (the row asks for the extracted core) |
-| comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner | comparator | schematic (the row asks for the extracted core) |
-| offset_before_trim | within +-40 mV | -10.0 to +10.0 mV | offset | schematic |
-| offset_after_trim | at most 1 mV | at most 1.0 mV (upper bound, see below) | offset | schematic |
+| conversion_typical: 8 DC levels at typ, TRIM 32 | at most 2 LSB | 0 LSB (all eight codes exact, no LATE) | convert, typ | schematic |
+| static_after_trim: 8 DC levels after trim, every corner | at most 2 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (code 5 for 4); trim code 32 at each corner, no LATE | static | schematic (the row asks for the extracted comparator) |
+| comparator_time: longest decision incl. forced | at most 120 ns | 26.1 / 40.3 / 70.2 ns (fast_hot / typ / slow_cold) | comparator | schematic (the row asks for the extracted core) |
+| comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, +-0.39 mV included | comparator | schematic (the row asks for the extracted core) |
+| offset_before_trim | within +-40 mV | -8.6 to +10.0 mV at typ, -7.3 to +10.0 mV at slow_cold, -10.0 to +8.6 mV at fast_hot | offset | schematic |
+| offset_after_trim | at most 1 mV | at most 1.0 mV at every corner (upper bound, see below) | offset | schematic |
 | sndr, -0.5 dBFS sine | at least 56 dB | not built | model | pending |
 | inl with cap_cmim mismatch | within +-1 LSB | not built | model | pending |
-| power at typ, 500 kS/s | at most 150 uW | 46.6 uW (VDD 42.5, VREFP 4.5, VREFN -0.5) | power, typ (a separate signoff sim) | schematic, synthesised logic on transistors |
+| power at typ, 500 kS/s | at most 150 uW | 46.3 uW (VDD 42.2, VREFP 4.5, VREFN -0.5) | power, typ | schematic, synthesised logic on transistors |
 | model_agreement | at most 1 LSB | not built | static | pending |
 | logic_bench, logic_reset | 0 | not built as sign-off benches | logic | pending |
 | logic setup and hold slack, route violations | at least 0 ns, 0 | not built | flow | pending |
 | sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | not built | model | printed only |
 
-The project's own rows, at every corner:
+The project's own rows, at every corner, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| dac_binary: bit 9 against bits 0 to 8 plus the dummy | within +-0.1 % | -0.0002 % worst | cdac_char |
-| tracking_tau: largest tracking time constant over 0.2 V to 1.0 V | at most 50 ns | 11.0 ns at slow_cold (peak near 0.55 V), 3.6 ns at typ | switch_tau |
+| dac_binary: bit 9 against bits 0 to 8 plus the dummy | within +-0.1 % | -0.0002 % worst (fast_hot) | cdac_char |
+| tracking_tau: largest tracking time constant over 0.2 V to 1.0 V | at most 50 ns | 11.0 ns at slow_cold, 3.6 ns at typ, 2.1 ns at fast_hot | switch_tau |
 | trim_step_low, trim_step_high: trim step from code 0 to 63 | 1.29 to 1.55 mV | 1.326 to 1.328 mV | trim_step |
 
-The offset before trim is the code that the trim search finds, times the nominal step, so it is known to one step (1.33 mV). After trim, the whole front end is enabled at +-0.33, +-1 and +-2 mV with the code found, and after_mv is the largest offset that the flip of its decision allows. A figure of 1.0 mV means that the threshold lies between 0.33 mV and 1 mV, which meets the row without telling how closely.
+The offset before trim is the code that the trim search finds, times the nominal step, so it is known to one step (1.33 mV). After trim, the whole front end is enabled at +-0.33, +-1 and +-2 mV with the code found, and after_mv is the largest offset that the flip of its decision allows. Of the 36 samples, 19 gave 0.33 mV (the threshold lies within +-0.33 mV) and 17 gave 1.0 mV (it lies between 0.33 mV and 1 mV), which meets the row without telling how closely.
 
-The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient. The comparator figures above are from its schematic: the specification asks for the extracted core, which is not drawn yet.
+The comparator takes a forced decision from a mutex into which both ring taps race. Bench comparator enables at +0.39 and -0.39 mV after the large inputs: both were forced and correct at typ (40.3 ns) and fast_hot (26.1 ns), and decided by the detector at slow_cold (54.5 ns). The forced decision at 0 V takes 70.2 ns at slow_cold, against 90.6 ns to the end of the slot at 55 % clock duty.
 
-The codes of the typical conversion (bench convert) were 5, 151, 301, 451, 576, 701, 871 and 1020 for the centres of codes 4, 150, 300, 450, 575, 700, 870 and 1019. TRIM at 32 adds +0.66 mV (0.43 LSB) to the comparator's own offset. The trim search at typ without mismatch ended at code 31, which places that offset between 0 and +1.33 mV, so the one-code shift is what the trim at 32 should give.
+The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient.
 
-The whole-converter transients are slow. In the second run bench convert took about 65 minutes on one core for 16.4 us and the static levels at slow_cold and fast_hot about as long, and bench power (4.6 us with the synthesised logic on transistors) took about 60 minutes on one core in a separate `signoff sim`. Power starts only after the 36 offset samples, about 45 minutes into the run. A whole CI run is therefore expected to take 90 to 100 minutes on 8 cores, against the 30 minutes aimed at. The time of the closing CI run is not recorded here.
+In the run above, the whole-converter transients took 38 minutes (convert, 16.4 us), 39 to 41 minutes (the three static levels runs, after a trim search of about 2 minutes) and 33 minutes (power, 4.6 us with the synthesised logic on transistors), each on one core while the other benches ran beside it. Power starts only after the 36 offset samples, 29 minutes into the run, so it ends the run. The whole run takes about twice the 30 minutes aimed at.
 
 ## Pins
 
