@@ -1,6 +1,7 @@
 echelon-eye whole converter on transistors, eight DC levels, TRIM at 32
 
 .include $ROOT/spice/cdac.spice
+.include $ROOT/spice/vco_comparator.spice
 .include $ROOT/spice/echelon_eye_analog.spice
 
 .param trim_code=32 trim_search=0 level_scale=1

@@ -1,6 +1,7 @@
 * echelon_eye: the analog macro with the synthesised sequencer and loop counter
 
 .include $ROOT/spice/cdac.spice
+.include $ROOT/spice/vco_comparator.spice
 .include $ROOT/spice/echelon_eye_analog.spice
 .include $ROOT/build/logic/echelon_eye_logic.spice
 

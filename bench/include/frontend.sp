@@ -1,5 +1,6 @@
 * front end on its own: both arrays with two switches a side, trim, top-plate
 * switches, divider and comparator, with the loop counter; 300 ns a cycle
+.include $ROOT/spice/vco_comparator.spice
 
 .param vcm={(vrefp+vrefn)/2}
 

@@ -10,17 +10,15 @@ C {ipin.sym} -1400 -1120 0 0 {name=p_vrefp lab=VREFP}
 C {ipin.sym} -1400 -1080 0 0 {name=p_inp lab=INP}
 C {ipin.sym} -1400 -1040 0 0 {name=p_inn lab=INN}
 C {ipin.sym} -1400 -1000 0 0 {name=p_en lab=EN}
-C {ipin.sym} -1400 -960 0 0 {name=p_force lab=FORCE}
-C {opin.sym} -1400 -920 0 0 {name=p_done lab=DONE}
-C {opin.sym} -1400 -880 0 0 {name=p_dec lab=DEC}
-C {opin.sym} -1400 -840 0 0 {name=p_loop lab=LOOP}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} -1000 -1200 0 0 {name=xenb VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -1040 -1200 0 0 {name=l1 sig_type=std_logic lab=EN}
-C {lab_pin.sym} -960 -1200 2 0 {name=l2 sig_type=std_logic lab=enb}
-T {local enable inverse} -970 -1155 0 0 0.2 0.2 {}
+C {ipin.sym} -1400 -960 0 0 {name=p_enb lab=ENB}
+C {ipin.sym} -1400 -920 0 0 {name=p_run lab=RUN}
+C {opin.sym} -1400 -880 0 0 {name=p_pt lab=PT}
+C {opin.sym} -1400 -840 0 0 {name=p_ptb lab=PTB}
+C {opin.sym} -1400 -800 0 0 {name=p_nt lab=NT}
+C {opin.sym} -1400 -760 0 0 {name=p_ntb lab=NTB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -1000 0 0 {name=MSWREF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -970 2 0 {name=l3 sig_type=std_logic lab=refr}
-C {lab_pin.sym} -1020 -1000 0 0 {name=l4 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1020 -1000 0 0 {name=l4 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -980 -1030 2 0 {name=l5 sig_type=std_logic lab=VREFP}
 C {lab_pin.sym} -980 -1000 2 0 {name=l6 sig_type=std_logic lab=VDD}
 T {switch, drop of a few mV at the reference current} -970 -955 0 0 0.2 0.2 {}
@@ -36,7 +34,7 @@ C {lab_pin.sym} -980 -600 2 0 {name=l12 sig_type=std_logic lab=VSS}
 T {mirror unit, long L for matching} -970 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -400 0 0 {name=MOFF l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -430 2 0 {name=l13 sig_type=std_logic lab=nbias}
-C {lab_pin.sym} -1020 -400 0 0 {name=l14 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -1020 -400 0 0 {name=l14 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -980 -370 2 0 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -980 -400 2 0 {name=l16 sig_type=std_logic lab=VSS}
 T {holds the mirror off while EN is low} -970 -355 0 0 0.2 0.2 {}
@@ -82,10 +80,6 @@ C {lab_pin.sym} -600 -1000 0 0 {name=l42 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -560 -1030 2 0 {name=l43 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -560 -1000 2 0 {name=l44 sig_type=std_logic lab=VDD}
 T {parks the starve bias at VDD while EN is low} -550 -955 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 -800 0 0 {name=CWP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -580 -830 2 0 {name=l45 sig_type=std_logic lab=dp}
-C {lab_pin.sym} -580 -770 2 0 {name=l46 sig_type=std_logic lab=VSS}
-T {starve bias line to five stages} -550 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -580 -600 0 0 {name=MLOADN l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -560 -570 2 0 {name=l47 sig_type=std_logic lab=dn}
 C {lab_pin.sym} -600 -600 0 0 {name=l48 sig_type=std_logic lab=dn}
@@ -104,23 +98,6 @@ C {lab_pin.sym} -600 -200 0 0 {name=l56 sig_type=std_logic lab=EN}
 C {lab_pin.sym} -560 -230 2 0 {name=l57 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -560 -200 2 0 {name=l58 sig_type=std_logic lab=VDD}
 T {parks the starve bias at VDD while EN is low} -550 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 0 0 0 {name=CWN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -580 -30 2 0 {name=l59 sig_type=std_logic lab=dn}
-C {lab_pin.sym} -580 30 2 0 {name=l60 sig_type=std_logic lab=VSS}
-T {starve bias line to five stages} -550 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 200 0 0 {name=CWTAIL model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -580 170 2 0 {name=l61 sig_type=std_logic lab=tail}
-C {lab_pin.sym} -580 230 2 0 {name=l62 sig_type=std_logic lab=VSS}
-T {tail wire} -550 245 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} -580 400 0 0 {name=xrun VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} -640 380 0 0 {name=l63 sig_type=std_logic lab=enb}
-C {lab_pin.sym} -640 420 0 0 {name=l64 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} -520 400 2 0 {name=l65 sig_type=std_logic lab=run}
-T {rings run while EN and not DONE} -550 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 600 0 0 {name=CWRUN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -580 570 2 0 {name=l66 sig_type=std_logic lab=run}
-C {lab_pin.sym} -580 630 2 0 {name=l67 sig_type=std_logic lab=VSS}
-T {run line to both rings} -550 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -1200 0 0 {name=MS1P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -1170 2 0 {name=l68 sig_type=std_logic lab=prs1}
 C {lab_pin.sym} -180 -1200 0 0 {name=l69 sig_type=std_logic lab=dp}
@@ -141,20 +118,16 @@ C {lab_pin.sym} -140 -800 2 0 {name=l79 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} -130 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -160 -600 0 0 {name=MNRP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -140 -630 2 0 {name=l80 sig_type=std_logic lab=prm1}
-C {lab_pin.sym} -180 -600 0 0 {name=l81 sig_type=std_logic lab=run}
+C {lab_pin.sym} -180 -600 0 0 {name=l81 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} -140 -570 2 0 {name=l82 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -140 -600 2 0 {name=l83 sig_type=std_logic lab=VSS}
 T {breaks the loop while stopped} -130 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 -400 0 0 {name=MR1P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 -370 2 0 {name=l84 sig_type=std_logic lab=pr1}
-C {lab_pin.sym} -180 -400 0 0 {name=l85 sig_type=std_logic lab=run}
+C {lab_pin.sym} -180 -400 0 0 {name=l85 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} -140 -430 2 0 {name=l86 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -140 -400 2 0 {name=l87 sig_type=std_logic lab=VDD}
 T {reset high while stopped} -130 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -160 -200 0 0 {name=CW1P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -160 -230 2 0 {name=l88 sig_type=std_logic lab=pr1}
-C {lab_pin.sym} -160 -170 2 0 {name=l89 sig_type=std_logic lab=VSS}
-T {ring node wire} -130 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -160 0 0 0 {name=MS2P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -140 30 2 0 {name=l90 sig_type=std_logic lab=prs2}
 C {lab_pin.sym} -180 0 0 0 {name=l91 sig_type=std_logic lab=dp}
@@ -173,10 +146,6 @@ C {lab_pin.sym} -180 400 0 0 {name=l99 sig_type=std_logic lab=pr1}
 C {lab_pin.sym} -140 430 2 0 {name=l100 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -140 400 2 0 {name=l101 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} -130 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -160 600 0 0 {name=CW2P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} -160 570 2 0 {name=l102 sig_type=std_logic lab=pr2}
-C {lab_pin.sym} -160 630 2 0 {name=l103 sig_type=std_logic lab=VSS}
-T {ring node wire} -130 645 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -1200 0 0 {name=MS3P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -1170 2 0 {name=l104 sig_type=std_logic lab=prs3}
 C {lab_pin.sym} 240 -1200 0 0 {name=l105 sig_type=std_logic lab=dp}
@@ -197,14 +166,10 @@ C {lab_pin.sym} 280 -800 2 0 {name=l115 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 290 -755 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -600 0 0 {name=MR3P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -570 2 0 {name=l116 sig_type=std_logic lab=pr3}
-C {lab_pin.sym} 240 -600 0 0 {name=l117 sig_type=std_logic lab=run}
+C {lab_pin.sym} 240 -600 0 0 {name=l117 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 280 -630 2 0 {name=l118 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 280 -600 2 0 {name=l119 sig_type=std_logic lab=VDD}
 T {reset high while stopped} 290 -555 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 -400 0 0 {name=CW3P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 -430 2 0 {name=l120 sig_type=std_logic lab=pr3}
-C {lab_pin.sym} 260 -370 2 0 {name=l121 sig_type=std_logic lab=VSS}
-T {ring node wire} 290 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 -200 0 0 {name=MS4P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -170 2 0 {name=l122 sig_type=std_logic lab=prs4}
 C {lab_pin.sym} 240 -200 0 0 {name=l123 sig_type=std_logic lab=dp}
@@ -223,10 +188,6 @@ C {lab_pin.sym} 240 200 0 0 {name=l131 sig_type=std_logic lab=pr3}
 C {lab_pin.sym} 280 230 2 0 {name=l132 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 200 2 0 {name=l133 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 290 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 400 0 0 {name=CW4P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 370 2 0 {name=l134 sig_type=std_logic lab=pr4}
-C {lab_pin.sym} 260 430 2 0 {name=l135 sig_type=std_logic lab=VSS}
-T {ring node wire} 290 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 600 0 0 {name=MS5P l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 630 2 0 {name=l136 sig_type=std_logic lab=prs5}
 C {lab_pin.sym} 240 600 0 0 {name=l137 sig_type=std_logic lab=dp}
@@ -247,46 +208,32 @@ C {lab_pin.sym} 700 -1000 2 0 {name=l147 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 710 -955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -800 0 0 {name=MR5P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 700 -770 2 0 {name=l148 sig_type=std_logic lab=pr5}
-C {lab_pin.sym} 660 -800 0 0 {name=l149 sig_type=std_logic lab=run}
+C {lab_pin.sym} 660 -800 0 0 {name=l149 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 700 -830 2 0 {name=l150 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 700 -800 2 0 {name=l151 sig_type=std_logic lab=VDD}
 T {reset high while stopped} 710 -755 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 680 -600 0 0 {name=CW5P model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 680 -630 2 0 {name=l152 sig_type=std_logic lab=pr5}
-C {lab_pin.sym} 680 -570 2 0 {name=l153 sig_type=std_logic lab=VSS}
-T {ring node wire} 710 -555 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -400 0 0 {name=xtapbp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640 -400 0 0 {name=l154 sig_type=std_logic lab=pr4}
-C {lab_pin.sym} 720 -400 2 0 {name=l155 sig_type=std_logic lab=ptb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -340 0 0 {name=MTAPBPN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -370 2 0 {name=l_xtapbpNd sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 660 -340 0 0 {name=l_xtapbpNg sig_type=std_logic lab=pr4}
+C {lab_pin.sym} 700 -310 2 0 {name=l_xtapbpNs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -340 2 0 {name=l_xtapbpNb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -460 0 0 {name=MTAPBPP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -430 2 0 {name=l_xtapbpPd sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 660 -460 0 0 {name=l_xtapbpPg sig_type=std_logic lab=pr4}
+C {lab_pin.sym} 700 -490 2 0 {name=l_xtapbpPs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 -460 2 0 {name=l_xtapbpPb sig_type=std_logic lab=VDD}
 T {tap buffer, one gate load on every ring} 710 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -200 0 0 {name=xtapp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640 -200 0 0 {name=l156 sig_type=std_logic lab=ptb}
-C {lab_pin.sym} 720 -200 2 0 {name=l157 sig_type=std_logic lab=pt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 -140 0 0 {name=MTAPPN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -170 2 0 {name=l_xtappNd sig_type=std_logic lab=PT}
+C {lab_pin.sym} 660 -140 0 0 {name=l_xtappNg sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 700 -110 2 0 {name=l_xtappNs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 700 -140 2 0 {name=l_xtappNb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 -260 0 0 {name=MTAPPP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 700 -230 2 0 {name=l_xtappPd sig_type=std_logic lab=PT}
+C {lab_pin.sym} 660 -260 0 0 {name=l_xtappPg sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 700 -290 2 0 {name=l_xtappPs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 700 -260 2 0 {name=l_xtappPb sig_type=std_logic lab=VDD}
 T {tap buffer} 710 -155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 0 0 0 {name=xdz1p VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640 0 0 0 {name=l158 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 720 0 2 0 {name=l159 sig_type=std_logic lab=pz1}
-T {dead zone, about 140 ps with xgate at typical} 710 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 200 0 0 {name=xdz2p VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640 200 0 0 {name=l160 sig_type=std_logic lab=pz1}
-C {lab_pin.sym} 720 200 2 0 {name=l161 sig_type=std_logic lab=pz2}
-T {dead zone, about 140 ps with xgate at typical} 710 245 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 400 0 0 {name=xdz3p VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 640 400 0 0 {name=l162 sig_type=std_logic lab=pz2}
-C {lab_pin.sym} 720 400 2 0 {name=l163 sig_type=std_logic lab=pz3}
-T {dead zone, about 140 ps with xgate at typical} 710 445 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 680 600 0 0 {name=xgatep VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 620 580 0 0 {name=l164 sig_type=std_logic lab=pz3}
-C {lab_pin.sym} 620 620 0 0 {name=l165 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 740 600 2 0 {name=l166 sig_type=std_logic lab=pclk}
-T {no detector edge after DONE} 710 645 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1200 0 0 {name=xdetp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1010 -1220 0 0 {name=l167 sig_type=std_logic lab=pclk}
-C {lab_pin.sym} 1010 -1200 0 0 {name=l168 sig_type=std_logic lab=ntb}
-C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1190 -1220 2 0 {name=l170 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 1190 -1200 2 0 {name=l171 sig_type=std_logic lab=qpb}
-T {fires when the other ring is late} 1130 -1155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -800 0 0 {name=MS1N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -770 2 0 {name=l177 sig_type=std_logic lab=nrs1}
 C {lab_pin.sym} 1080 -800 0 0 {name=l178 sig_type=std_logic lab=dn}
@@ -307,20 +254,16 @@ C {lab_pin.sym} 1120 -400 2 0 {name=l188 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 1130 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -200 0 0 {name=MNRN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -230 2 0 {name=l189 sig_type=std_logic lab=nrm1}
-C {lab_pin.sym} 1080 -200 0 0 {name=l190 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1080 -200 0 0 {name=l190 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1120 -170 2 0 {name=l191 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 -200 2 0 {name=l192 sig_type=std_logic lab=VSS}
 T {breaks the loop while stopped} 1130 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=MR1N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 30 2 0 {name=l193 sig_type=std_logic lab=nr1}
-C {lab_pin.sym} 1080 0 0 0 {name=l194 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1080 0 0 0 {name=l194 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1120 -30 2 0 {name=l195 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 2 0 {name=l196 sig_type=std_logic lab=VDD}
 T {reset high while stopped} 1130 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 200 0 0 {name=CW1N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 170 2 0 {name=l197 sig_type=std_logic lab=nr1}
-C {lab_pin.sym} 1100 230 2 0 {name=l198 sig_type=std_logic lab=VSS}
-T {ring node wire} 1130 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=MS2N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 430 2 0 {name=l199 sig_type=std_logic lab=nrs2}
 C {lab_pin.sym} 1080 400 0 0 {name=l200 sig_type=std_logic lab=dn}
@@ -339,10 +282,6 @@ C {lab_pin.sym} 1500 -1200 0 0 {name=l208 sig_type=std_logic lab=nr1}
 C {lab_pin.sym} 1540 -1170 2 0 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 -1200 2 0 {name=l210 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 1550 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1520 -1000 0 0 {name=CW2N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1520 -1030 2 0 {name=l211 sig_type=std_logic lab=nr2}
-C {lab_pin.sym} 1520 -970 2 0 {name=l212 sig_type=std_logic lab=VSS}
-T {ring node wire} 1550 -955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -800 0 0 {name=MS3N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -770 2 0 {name=l213 sig_type=std_logic lab=nrs3}
 C {lab_pin.sym} 1500 -800 0 0 {name=l214 sig_type=std_logic lab=dn}
@@ -363,14 +302,10 @@ C {lab_pin.sym} 1540 -400 2 0 {name=l224 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 1550 -355 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 -200 0 0 {name=MR3N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 -170 2 0 {name=l225 sig_type=std_logic lab=nr3}
-C {lab_pin.sym} 1500 -200 0 0 {name=l226 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1500 -200 0 0 {name=l226 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1540 -230 2 0 {name=l227 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1540 -200 2 0 {name=l228 sig_type=std_logic lab=VDD}
 T {reset high while stopped} 1550 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1520 0 0 0 {name=CW3N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1520 -30 2 0 {name=l229 sig_type=std_logic lab=nr3}
-C {lab_pin.sym} 1520 30 2 0 {name=l230 sig_type=std_logic lab=VSS}
-T {ring node wire} 1550 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1520 200 0 0 {name=MS4N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1540 230 2 0 {name=l231 sig_type=std_logic lab=nrs4}
 C {lab_pin.sym} 1500 200 0 0 {name=l232 sig_type=std_logic lab=dn}
@@ -389,10 +324,6 @@ C {lab_pin.sym} 1500 600 0 0 {name=l240 sig_type=std_logic lab=nr3}
 C {lab_pin.sym} 1540 630 2 0 {name=l241 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1540 600 2 0 {name=l242 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 1550 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1940 -1200 0 0 {name=CW4N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -1230 2 0 {name=l243 sig_type=std_logic lab=nr4}
-C {lab_pin.sym} 1940 -1170 2 0 {name=l244 sig_type=std_logic lab=VSS}
-T {ring node wire} 1970 -1155 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -1000 0 0 {name=MS5N l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -970 2 0 {name=l245 sig_type=std_logic lab=nrs5}
 C {lab_pin.sym} 1920 -1000 0 0 {name=l246 sig_type=std_logic lab=dn}
@@ -413,128 +344,29 @@ C {lab_pin.sym} 1960 -600 2 0 {name=l256 sig_type=std_logic lab=VSS}
 T {pull-down, minimum, falling edges are not starved} 1970 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -400 0 0 {name=MR5N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1960 -370 2 0 {name=l257 sig_type=std_logic lab=nr5}
-C {lab_pin.sym} 1920 -400 0 0 {name=l258 sig_type=std_logic lab=run}
+C {lab_pin.sym} 1920 -400 0 0 {name=l258 sig_type=std_logic lab=RUN}
 C {lab_pin.sym} 1960 -430 2 0 {name=l259 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1960 -400 2 0 {name=l260 sig_type=std_logic lab=VDD}
 T {reset high while stopped} 1970 -355 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1940 -200 0 0 {name=CW5N model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1940 -230 2 0 {name=l261 sig_type=std_logic lab=nr5}
-C {lab_pin.sym} 1940 -170 2 0 {name=l262 sig_type=std_logic lab=VSS}
-T {ring node wire} 1970 -155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 0 0 0 {name=xtapbn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1900 0 0 0 {name=l263 sig_type=std_logic lab=nr4}
-C {lab_pin.sym} 1980 0 2 0 {name=l264 sig_type=std_logic lab=ntb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 60 0 0 {name=MTAPBNN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 30 2 0 {name=l_xtapbnNd sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 1920 60 0 0 {name=l_xtapbnNg sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 1960 90 2 0 {name=l_xtapbnNs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 60 2 0 {name=l_xtapbnNb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -60 0 0 {name=MTAPBNP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 -30 2 0 {name=l_xtapbnPd sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 1920 -60 0 0 {name=l_xtapbnPg sig_type=std_logic lab=nr4}
+C {lab_pin.sym} 1960 -90 2 0 {name=l_xtapbnPs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1960 -60 2 0 {name=l_xtapbnPb sig_type=std_logic lab=VDD}
 T {tap buffer, one gate load on every ring} 1970 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 200 0 0 {name=xtapn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1900 200 0 0 {name=l265 sig_type=std_logic lab=ntb}
-C {lab_pin.sym} 1980 200 2 0 {name=l266 sig_type=std_logic lab=nt}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 260 0 0 {name=MTAPNN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1960 230 2 0 {name=l_xtapnNd sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1920 260 0 0 {name=l_xtapnNg sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 1960 290 2 0 {name=l_xtapnNs sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1960 260 2 0 {name=l_xtapnNb sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 140 0 0 {name=MTAPNP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1960 170 2 0 {name=l_xtapnPd sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1920 140 0 0 {name=l_xtapnPg sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 1960 110 2 0 {name=l_xtapnPs sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1960 140 2 0 {name=l_xtapnPb sig_type=std_logic lab=VDD}
 T {tap buffer} 1970 245 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 400 0 0 {name=xdz1n VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1900 400 0 0 {name=l267 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 1980 400 2 0 {name=l268 sig_type=std_logic lab=nz1}
-T {dead zone, about 140 ps with xgate at typical} 1970 445 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 600 0 0 {name=xdz2n VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1900 600 0 0 {name=l269 sig_type=std_logic lab=nz1}
-C {lab_pin.sym} 1980 600 2 0 {name=l270 sig_type=std_logic lab=nz2}
-T {dead zone, about 140 ps with xgate at typical} 1970 645 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 2360 -1200 0 0 {name=xdz3n VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2320 -1200 0 0 {name=l271 sig_type=std_logic lab=nz2}
-C {lab_pin.sym} 2400 -1200 2 0 {name=l272 sig_type=std_logic lab=nz3}
-T {dead zone, about 140 ps with xgate at typical} 2390 -1155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2360 -1000 0 0 {name=xgaten VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2300 -1020 0 0 {name=l273 sig_type=std_logic lab=nz3}
-C {lab_pin.sym} 2300 -980 0 0 {name=l274 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2420 -1000 2 0 {name=l275 sig_type=std_logic lab=nclk}
-T {no detector edge after DONE} 2390 -955 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -800 0 0 {name=xdetn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2270 -820 0 0 {name=l276 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 2270 -800 0 0 {name=l277 sig_type=std_logic lab=ptb}
-C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2450 -820 2 0 {name=l279 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2450 -800 2 0 {name=l280 sig_type=std_logic lab=qnb}
-T {fires when the other ring is late} 2390 -755 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 2360 -400 0 0 {name=xloop VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2300 -420 0 0 {name=l286 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 2300 -380 0 0 {name=l287 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 2420 -400 2 0 {name=l288 sig_type=std_logic lab=LOOP}
-T {lagging ring rate} 2390 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 0 0 0 {name=xforced VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2270 -20 0 0 {name=l294 sig_type=std_logic lab=FORCE}
-C {lab_pin.sym} 2270 0 0 0 {name=l295 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2270 20 0 0 {name=l296 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2450 -20 2 0 {name=l297 sig_type=std_logic lab=forced}
-C {lab_pin.sym} 2450 0 2 0 {name=l298 sig_type=std_logic lab=forcedb}
-T {forced flag, held until EN falls} 2390 45 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_or3_1.sym} 2360 200 0 0 {name=xdone VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2300 160 0 0 {name=l299 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 2300 200 0 0 {name=l300 sig_type=std_logic lab=qn}
-C {lab_pin.sym} 2300 240 0 0 {name=l301 sig_type=std_logic lab=forced}
-C {lab_pin.sym} 2420 200 2 0 {name=l302 sig_type=std_logic lab=DONE}
-T {natural or forced} 2390 245 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_a21o_1.sym} 2360 400 0 0 {name=xdec VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2280 360 0 0 {name=l303 sig_type=std_logic lab=fdec}
-C {lab_pin.sym} 2280 400 0 0 {name=l304 sig_type=std_logic lab=forced}
-C {lab_pin.sym} 2280 440 0 0 {name=l305 sig_type=std_logic lab=qp}
-C {lab_pin.sym} 2440 400 2 0 {name=l306 sig_type=std_logic lab=DEC}
-T {arbiter counts only when forced} 2390 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2360 600 0 0 {name=CWDONE model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2360 570 2 0 {name=l307 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2360 630 2 0 {name=l308 sig_type=std_logic lab=VSS}
-T {output wire} 2390 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1200 0 0 {name=CWDEC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1230 2 0 {name=l309 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 2780 -1170 2 0 {name=l310 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1000 0 0 {name=CWLOOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1030 2 0 {name=l311 sig_type=std_logic lab=LOOP}
-C {lab_pin.sym} 2780 -970 2 0 {name=l312 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -955 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1200 0 0 {name=xmutp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3140 -1220 0 0 {name=l1001 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 3140 -1180 0 0 {name=l1002 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 3260 -1200 2 0 {name=l1003 sig_type=std_logic lab=gp}
-T {mutex, first tap up wins} 3230 -1155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1000 0 0 {name=xmutn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3140 -1020 0 0 {name=l1004 sig_type=std_logic lab=nt}
-C {lab_pin.sym} 3140 -980 0 0 {name=l1005 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 3260 -1000 2 0 {name=l1006 sig_type=std_logic lab=gn}
-T {mutex, first tap up wins} 3230 -955 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -800 0 0 {name=xgrantp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3160 -800 0 0 {name=l1007 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 3240 -800 2 0 {name=l1008 sig_type=std_logic lab=wp}
-T {grant buffer} 3230 -755 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3200 -600 0 0 {name=xgrantn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3160 -600 0 0 {name=l1009 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 3240 -600 2 0 {name=l1010 sig_type=std_logic lab=wn}
-T {matched load, output unused} 3230 -555 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -1200 0 0 {name=xrd1 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -1200 0 0 {name=l1011 sig_type=std_logic lab=LOOP}
-C {lab_pin.sym} 3640 -1200 2 0 {name=l1012 sig_type=std_logic lab=ld1}
-T {mutex settles before the capture edge} 3630 -1155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -1000 0 0 {name=xrd2 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -1000 0 0 {name=l1013 sig_type=std_logic lab=ld1}
-C {lab_pin.sym} 3640 -1000 2 0 {name=l1014 sig_type=std_logic lab=ld2}
-T {capture delay} 3630 -955 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -800 0 0 {name=xrd3 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -800 0 0 {name=l1015 sig_type=std_logic lab=ld2}
-C {lab_pin.sym} 3640 -800 2 0 {name=l1016 sig_type=std_logic lab=ld3}
-T {capture delay} 3630 -755 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -600 0 0 {name=xrd4 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -600 0 0 {name=l1017 sig_type=std_logic lab=ld3}
-C {lab_pin.sym} 3640 -600 2 0 {name=l1018 sig_type=std_logic lab=ld4}
-T {capture delay} 3630 -555 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -400 0 0 {name=xrd5 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -400 0 0 {name=l1019 sig_type=std_logic lab=ld4}
-C {lab_pin.sym} 3640 -400 2 0 {name=l1020 sig_type=std_logic lab=ld5}
-T {capture delay} 3630 -355 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 3600 -200 0 0 {name=xrd6 VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3560 -200 0 0 {name=l1021 sig_type=std_logic lab=ld5}
-C {lab_pin.sym} 3640 -200 2 0 {name=l1022 sig_type=std_logic lab=rclk}
-T {capture delay} 3630 -155 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 3600 0 0 0 {name=xarb VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 3510 -20 0 0 {name=l1023 sig_type=std_logic lab=rclk}
-C {lab_pin.sym} 3510 0 0 0 {name=l1024 sig_type=std_logic lab=wp}
-C {lab_pin.sym} 3510 20 0 0 {name=l1025 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 3690 -20 2 0 {name=l1026 sig_type=std_logic lab=fdec}
-C {lab_pin.sym} 3690 0 2 0 {name=l1027 sig_type=std_logic lab=fdecb}
-T {winner of the last loop} 3630 45 0 0 0.2 0.2 {}
