@@ -117,5 +117,15 @@ echelon-eye whole converter on transistors, eight DC levels, TRIM at 32
 .meas tran error8 param='code8-c8'
 
 .meas tran max_error_lsb param='max(max(max(abs(error1),abs(error2)),max(abs(error3),abs(error4))),max(max(abs(error5),abs(error6)),max(abs(error7),abs(error8))))'
-.meas tran late_any max v(late) from=2.3u to=16.4u
+
+* LATE as READY falls at the end of each level
+.meas tran late1 find v(late) when v(ready)={0.5*vdd} fall=1
+.meas tran late2 find v(late) when v(ready)={0.5*vdd} fall=2
+.meas tran late3 find v(late) when v(ready)={0.5*vdd} fall=3
+.meas tran late4 find v(late) when v(ready)={0.5*vdd} fall=4
+.meas tran late5 find v(late) when v(ready)={0.5*vdd} fall=5
+.meas tran late6 find v(late) when v(ready)={0.5*vdd} fall=6
+.meas tran late7 find v(late) when v(ready)={0.5*vdd} fall=7
+.meas tran late8 find v(late) when v(ready)={0.5*vdd} fall=8
+.meas tran late_levels param='(late1>0.5*vdd)+(late2>0.5*vdd)+(late3>0.5*vdd)+(late4>0.5*vdd)+(late5>0.5*vdd)+(late6>0.5*vdd)+(late7>0.5*vdd)+(late8>0.5*vdd)'
 .end

@@ -166,3 +166,37 @@ Static levels without the compiled logic
    includes was read by ngspice, not by the bench, and ngspice lowers the
    case of sim_args. The bench now reads the project's own includes itself
    and links the compiled logic beside the deck.
+
+Operating point of the front end at ss and 27 C
+   With the trim search moved to the tester's 1.2 V and 27 C, every search
+   deck of the slow_cold offset samples stopped with 'Transient op failed,
+   timestep too small', every node at NaN. The same deck passed at ss and 0,
+   60 or -40 C, and failed at 25, 26.9, 27 and 27.01 C and at 1.08 V, with
+   and without mismatch printing. More iterations (itl1, itl6), more gmin
+   and source steps, or a smaller gmin did not help, because the first
+   direct Newton solve already leaves NaN behind. The configuration now sets
+   noopiter, so the operating point starts with gmin stepping, which
+   converged at once. Accuracy options are unchanged.
+
+Offset drift after a production trim
+   With the search at 1.2 V and 27 C and the check at the corner, both
+   slow_cold samples tried left 1.25 and 1.35 mV (limit 1 mV), and one of
+   two fast_hot samples 1.15 mV, while the typ samples left 0.35 and
+   0.55 mV. For slow_cold sample 1 at its trim code (34, ss models, same
+   draws) the flip point moved from 0.75..0.85 mV at 27 C and 1.2 V to
+   1.25..1.35 mV at -40 C and 1.08 V. Kit cells without mismatch gave
+   0.65..0.75 to 1.25..1.35 mV, so the decision logic is not the cause.
+   Three designs were tried on that sample with the same draws (schematic).
+   The first is the one above. The second had a wider input pair (4 um,
+   four fingers) and loads and starve devices at 2 um length, to lower the
+   load mismatch referred through gm: -1.15..-1.05 to -0.55..-0.45 mV, no
+   better. The third had ring inverters at 0.6/0.26 um (NMOS) and 1/0.26 um
+   (PMOS) in place of 0.3/0.13 and 1/0.13 um, since the falling edges are
+   not starved and the minimum pull-downs match worst: 1.15..1.25 mV at both
+   conditions, with the slowest forced decision at 58.1 ns at slow_cold.
+   Through the whole offset bench, though, three slow_cold samples of the
+   third design left 0.15, 1.45 and 0.35 mV, so the drift has more than one
+   source and that change was not kept. The row stays open at slow_cold and
+   fast_hot. Setting mm_ok=0 on single devices cannot split a sample's
+   offset: it skips their draws and shifts the draws of every later device,
+   which makes another sample.

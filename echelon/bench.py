@@ -14,7 +14,7 @@ class BenchError(Exception):
 
 def environment():
     """What signoff hands a command bench, checked so that a missing part fails at once."""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
@@ -53,6 +53,25 @@ def inlined(path, folder):
         return f'{match[1]}{place.name}"'
 
     return re.sub(r'(sim_args\s*=\s*\[\s*")(/[^"]+)"', link, text)
+
+
+def production_run(run, folder, vdd=1.2, temp=27):
+    """The run at the tester's supply and temperature, with the corner's process and the same mismatch.
+
+    Only the supply and temperature lines of the header change, so the
+    models, the seed and the order of the mismatch draws stay as they are.
+    """
+    header = Path(run["SIGNOFF_HEADER"]).read_text()
+    header = substitute(header, r"^\.temp\s+\S+\s*$", f".temp {temp}", "the temperature")
+    header = substitute(header, r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", "the supply")
+    path = Path(folder) / "production_header.spice"
+    path.write_text(header)
+    return run | {"SIGNOFF_HEADER": str(path), "SIGNOFF_VDD": str(vdd), "SIGNOFF_TEMP": str(temp)}
+
+
+def has_mismatch(run):
+    """Whether the run's models draw mismatch."""
+    return "_mismatch" in Path(run["SIGNOFF_HEADER"]).read_text()
 
 
 def substitute(text, pattern, replacement, what):

@@ -1,6 +1,7 @@
 """Front-end runs for the trim search and the offset: one deck a step, each cycle 300 ns."""
 
 import math
+import re
 
 from echelon import bench, ngspice
 
@@ -21,25 +22,84 @@ def decision(cycle):
     return cycle["done"] and cycle["dec"]
 
 
+def pair_devices(netlist):
+    """ngspice paths of the input pair's transistors in the rig, from the netlist that the run simulates."""
+    block = re.search(r"(?ims)^\.subckt\s+vco_core\s.*?^\.ends", netlist)
+    if not block:
+        raise bench.BenchError("the netlist has no vco_core")
+    paths = {}
+    for line in block[0].splitlines():
+        fields = line.split()
+        if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() == "sg13_lv_nmos" \
+                and fields[2].upper() in ("INP", "INN"):
+            paths.setdefault(fields[2].upper(), []).append(f"n.xcmp.xcore.{fields[0].lower()}.nsg13_lv_nmos")
+    if sorted(paths) != ["INN", "INP"]:
+        raise bench.BenchError("no input pair found in vco_core")
+    return paths["INP"] + paths["INN"]
+
+
+DRAW = re.compile(r"^@(\S+)\[delvto\]\s*=\s*(" + ngspice.NUMBER + r")\s*$", re.M)
+
+
+def draws_control(devices):
+    """A control block that prints the threshold draw of each device; in batch mode the analysis follows it."""
+    return "\n".join([".control", *(f"print @{device}[delvto]" for device in devices), ".endc"])
+
+
+def read_draws(log, devices):
+    """The printed threshold draws in mV, in the order of the devices; any missing one raises."""
+    found = {name.lower(): float(value) * 1e3 for name, value in DRAW.findall(log)}
+    missing = [device for device in devices if device.lower() not in found]
+    if missing:
+        raise ngspice.SimulationError(f"no threshold draw printed for {', '.join(missing)}")
+    return tuple(found[device.lower()] for device in devices)
+
+
 def decide(run, folder, name, inputs_v, trim_code, trim_search):
-    """One transient with a cycle for each input, first trial code; the decision of every cycle."""
+    """One transient with a cycle for each input, first trial code.
+
+    Returns the decision of every cycle and, where the models draw mismatch,
+    the input pair's threshold draws in mV, else None.
+    """
     if not 1 <= len(inputs_v) <= CYCLES:
         raise ValueError(f"between 1 and {CYCLES} cycles, not {len(inputs_v)}")
     padded = list(inputs_v) + [inputs_v[-1]] * (CYCLES - len(inputs_v))
     params = " ".join(f"vin{index}={value:.6g}" for index, value in enumerate(padded, 1))
     measures = [line for cycle in range(1, len(inputs_v) + 1) for line in cycle_measures(cycle)]
+    devices = pair_devices(open(run["SIGNOFF_NETLIST"]).read()) if bench.has_mismatch(run) else []
     body = "\n".join([f".param {params} trim_code={trim_code} trim_search={int(trim_search)}",
-                      bench.inlined(RIG, folder), f".tran 0.1n {len(inputs_v) * CYCLE_NS}n 0 2n", *measures])
+                      bench.inlined(RIG, folder), f".tran 0.1n {len(inputs_v) * CYCLE_NS}n 0 2n", *measures,
+                      *([draws_control(devices)] if devices else [])])
     text = bench.assemble(run, f"echelon-eye front end, {name}", body)
     found = ngspice.run(text, folder, name, wanted=[line.split()[2] for line in measures])
+    draws = read_draws((folder / f"{name}.log").read_text(), devices) if devices else None
     half = 0.5 * float(run["SIGNOFF_VDD"])
-    return [decision({"dec": found[f"dec{k}"] > half, "done": found[f"done{k}"] > half})
-            for k in range(1, len(inputs_v) + 1)]
+    decisions = [decision({"dec": found[f"dec{k}"] > half, "done": found[f"done{k}"] > half})
+                 for k in range(1, len(inputs_v) + 1)]
+    return decisions, draws
 
 
-def search_decision(run, folder, code):
+class Draws:
+    """The mismatch draws of every deck of one sample, which must all be the same."""
+
+    def __init__(self):
+        self.first = None
+
+    def check(self, draws, where):
+        if draws is None:
+            return
+        if self.first is None:
+            self.first = (draws, where)
+            print(f"input pair threshold draws in {where}: " + " ".join(f"{value:+.4f} mV" for value in draws))
+        elif draws != self.first[0]:
+            raise ngspice.SimulationError(f"the mismatch draws of {where} differ from those of {self.first[1]}: "
+                                          f"{draws} against {self.first[0]}")
+
+
+def search_decision(run, folder, code, draws):
     """One trim search step: the first decision with shorted inputs and TRIM_SEARCH high."""
-    one, = decide(run, folder, f"search_{code}", [0.0], code, True)
+    (one,), found = decide(run, folder, f"search_{code}", [0.0], code, True)
+    draws.check(found, f"search step at code {code}")
     return one
 
 

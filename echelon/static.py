@@ -1,4 +1,9 @@
-"""Static bench: trim search on the front end, then the eight DC levels on the converter with the code found."""
+"""Static bench: the production trim search on the front end, then the eight DC levels with the code found.
+
+The search runs at the tester's 1.2 V and 27 C with the corner's process, and
+the levels at the corner's own supply and temperature, so the figure carries
+the drift of the offset after a production trim.
+"""
 
 import sys
 from pathlib import Path
@@ -13,22 +18,26 @@ LEVELS = 8
 def main():
     run = bench.environment()
     folder = Path(run["SIGNOFF_DIR"])
+    tester = bench.production_run(run, folder)
+    draws = frontend.Draws()
     try:
-        result = search(lambda code: frontend.search_decision(run, folder, code))
+        result = search(lambda code: frontend.search_decision(tester, folder, code, draws))
     except TrimOutOfRange as error:
         print(f"trim search: {error}")
         return 1
     print(f"trim_code = {result.code}")
+    print(f"search at {tester['SIGNOFF_VDD']} V and {tester['SIGNOFF_TEMP']} C, levels at {run['SIGNOFF_VDD']} V "
+          f"and {run['SIGNOFF_TEMP']} C")
 
     text = bench.deck(TEMPLATE, folder, run, f"echelon-eye static levels, trim code {result.code}",
                       params={"trim_code": result.code})
     wanted = [f"code{k}" for k in range(1, LEVELS + 1)] + [f"error{k}" for k in range(1, LEVELS + 1)]
-    found = ngspice.run(text, folder, "levels", wanted=wanted + ["max_error_lsb", "late_any"], minutes=90)
+    found = ngspice.run(text, folder, "levels", wanted=wanted + ["max_error_lsb", "late_levels"], minutes=90)
     for k in range(1, LEVELS + 1):
         print(f"code{k} = {found[f'code{k}']:.0f}")
         print(f"error{k} = {found[f'error{k}']:.0f}")
     print(f"max_error_lsb = {found['max_error_lsb']:.0f}")
-    print(f"late_levels = {int(found['late_any'] > 0.5 * float(run['SIGNOFF_VDD']))}")
+    print(f"late_levels = {found['late_levels']:.0f}")
     return 0
 
 

@@ -1,0 +1,107 @@
+import math
+
+import pytest
+
+from echelon import bench, frontend, ngspice, offset
+
+HEADER = """* run at ss, 1.08 V, -40 C
+.lib /kit/cornerMOSlv.lib mos_ss_mismatch
+.option seed=3
+.temp -40
+.param vdd=1.08
+.param vrefp=1.0
+"""
+
+NETLIST = """.subckt other A B
+XMINP d INP s VSS sg13_lv_nmos w=1u l=1u
+.ends
+.subckt vco_core VDD VSS VREFP INP INN EN ENB RUN PT PTB NT NTB
+XMTAIL1 tail nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMINP dp INP tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+XMINN dn INN tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+XMLOADP dp dp VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+.ends
+"""
+
+
+def test_production_header_keeps_process_seed_and_draws(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    run = {"SIGNOFF_HEADER": str(header), "SIGNOFF_VDD": "1.08", "SIGNOFF_TEMP": "-40"}
+    tester = bench.production_run(run, tmp_path)
+    text = open(tester["SIGNOFF_HEADER"]).read()
+    assert ".temp 27\n" in text and ".param vdd=1.2\n" in text
+    assert ".temp -40" not in text and "vdd=1.08" not in text
+    assert "mos_ss_mismatch" in text and ".option seed=3" in text and ".param vrefp=1.0" in text
+    assert tester["SIGNOFF_VDD"] == "1.2" and tester["SIGNOFF_TEMP"] == "27"
+    assert run["SIGNOFF_VDD"] == "1.08"
+    assert bench.has_mismatch(tester)
+
+
+def test_production_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER.replace(".temp -40\n", ""))
+    with pytest.raises(bench.BenchError, match="temperature"):
+        bench.production_run({"SIGNOFF_HEADER": str(header)}, tmp_path)
+
+
+def test_input_pair_found_in_the_core_only():
+    assert frontend.pair_devices(NETLIST) == ["n.xcmp.xcore.xminp.nsg13_lv_nmos", "n.xcmp.xcore.xminn.nsg13_lv_nmos"]
+    with pytest.raises(bench.BenchError):
+        frontend.pair_devices(NETLIST.replace("vco_core", "vco_other"))
+    with pytest.raises(bench.BenchError):
+        frontend.pair_devices(NETLIST.replace("XMINN dn INN", "XMINN dn INX"))
+
+
+def test_draws_read_in_device_order_and_in_mv():
+    devices = ["n.a.nsg13_lv_nmos", "n.b.nsg13_lv_nmos"]
+    log = "@n.b.nsg13_lv_nmos[delvto] = 2.0e-03\nnoise\n@n.a.nsg13_lv_nmos[delvto] = -5e-04\n"
+    assert frontend.read_draws(log, devices) == pytest.approx((-0.5, 2.0))
+    with pytest.raises(ngspice.SimulationError):
+        frontend.read_draws(log.split("noise")[0], devices)
+    assert frontend.draws_control(devices).splitlines() == [
+        ".control", "print @n.a.nsg13_lv_nmos[delvto]", "print @n.b.nsg13_lv_nmos[delvto]", ".endc"]
+
+
+def test_different_draws_between_decks_fail(capsys):
+    draws = frontend.Draws()
+    draws.check((0.5, -1.0), "search")
+    draws.check((0.5, -1.0), "check")
+    assert "+0.5000 mV -1.0000 mV" in capsys.readouterr().out
+    with pytest.raises(ngspice.SimulationError, match="differ"):
+        draws.check((-1.0, 0.5), "check 2")
+    frontend.Draws().check(None, "no mismatch")
+
+
+def comparator(threshold_mv, calls=None):
+    def decide(inputs_mv):
+        if calls is not None:
+            calls.append(list(inputs_mv))
+        assert len(inputs_mv) <= frontend.CYCLES
+        return [value > threshold_mv for value in inputs_mv]
+    return decide
+
+
+@pytest.mark.parametrize("threshold", [-1.63, -0.31, 0.0, 0.07, 0.58, 1.72])
+def test_flip_point_within_a_tenth_of_a_millivolt(threshold):
+    low, high = offset.flip_point(comparator(threshold))
+    assert low < threshold <= high
+    assert high - low <= offset.RESOLUTION_MV + 1e-9
+
+
+def test_flip_point_beyond_the_coarse_inputs():
+    calls = []
+    low, high = offset.flip_point(comparator(-4.2, calls))
+    assert low < -4.2 <= high and high - low <= offset.RESOLUTION_MV + 1e-9
+    assert any(min(inputs) <= -5.0 for inputs in calls)
+
+
+def test_flip_point_out_of_reach_stays_open():
+    assert offset.flip_point(comparator(9.0)) == (7.0, math.inf)
+    assert offset.flip_point(comparator(-9.0)) == (-math.inf, -7.0)
+
+
+def test_refine_spacing_and_count():
+    points = offset.refine(0.25, 0.75, 8)
+    assert points == pytest.approx([0.35, 0.45, 0.55, 0.65])
+    assert len(offset.refine(-1.75, 1.75, 8)) == 8
