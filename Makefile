@@ -12,7 +12,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists cosim logic setup demo test clean
 
-all: netlists cosim logic
+all: netlists cosim logic build/gds/vco_core.gds
 
 netlists: $(NETLISTS)
 
@@ -46,12 +46,45 @@ setup:
 demo: all
 	signoff sim signoff/echelon_eye.toml convert --corner typ
 
+# the configurations run side by side, because the long first one leaves most
+# cores idle near its end anyway; it prints as it goes, and the logs of the
+# others follow once all have ended
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
 	$(PYTHON) -m pytest -q tests
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || exit 1; \
-	done
+	@mkdir -p build/test
+	@for config in $(wordlist 2,99,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; \
+	status=0; signoff run $(firstword $(CONFIGS)) || status=1; wait; \
+	for config in $(wordlist 2,99,$(CONFIGS)); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
+
+# comparator core layout, drawn by a KLayout script with the kit's PCells
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+build/gds/vco_core.gds: layout/vco_core.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_core.py $@
+
+doc/vco_core_layout.png: build/gds/vco_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# once outside CI: each block's shortest bench at the crossing corners, and the
+# static bench at the ends of the clock's duty range
+.PHONY: crossings duty
+
+crossings: netlists cosim
+	signoff sim bench/crossings.toml comparator cdac_char switch_tau trim_step offset \
+	  --corner ss_hot,ff_low_supply,ss_bcs,ff_wcs --samples 2 -j 3 --out build/crossings
+
+duty: all
+	signoff sim signoff/echelon_eye.toml static --corner slow_cold --at duty=0.45,0.55 -j 2 --out build/duty

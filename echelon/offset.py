@@ -5,7 +5,8 @@ minus the offset. Both figures come from the whole comparator's decisions on
 the first trial, never from a node inside it. The search runs at the tester's
 1.2 V and 27 C with the corner's process and this sample's mismatch; the flip
 point with the code found is then located to within 0.1 mV at the corner's
-own supply and temperature, and after_mv is the largest offset it allows.
+own supply and temperature by bisection, and after_mv is the largest offset
+it allows.
 """
 
 import math
@@ -16,41 +17,39 @@ from echelon import bench, frontend, ngspice
 from echelon.trim import MIDPOINT, TrimOutOfRange, search
 
 STEP_MV = 1.33
-COARSE_MV = (-1.75, -1.25, -0.75, -0.25, 0.25, 0.75, 1.25, 1.75)
-WIDE_MV = (-7.0, -5.0, -3.5, -2.25, 2.25, 3.5, 5.0, 7.0)
+SPAN_MV = 2.0
+WIDEST_MV = 8.0
 RESOLUTION_MV = 0.1
 
 
-def refine(low, high, points):
-    """Inputs that split an interval into equal parts no wider than the resolution, as many as a deck takes."""
-    parts = min(points + 1, max(2, math.ceil((high - low) / RESOLUTION_MV - 1e-9)))
-    return [low + (high - low) * k / parts for k in range(1, parts)]
-
-
-def closed(bracket):
-    return all(math.isfinite(bound) for bound in bracket)
-
-
 def flip_point(decide):
-    """Bracket of the input at which the decision flips, no wider than the resolution where it is found.
+    """Bracket of the input at which the decision flips, by bisection to the resolution.
 
-    decide takes a list of inputs in mV and returns their decisions. A flip
-    beyond the widest inputs leaves the bracket open on that side.
+    decide takes one input in mV and returns its decision. The search starts
+    from +-2 mV and widens once to +-8 mV; a flip beyond that leaves the
+    bracket open on its side.
     """
-    decisions = dict(zip(COARSE_MV, decide(list(COARSE_MV))))
-    inputs = sorted(decisions)
-    bracket = frontend.threshold_bracket(inputs, [decisions[value] for value in inputs])
-    if not closed(bracket):
-        decisions.update(zip(WIDE_MV, decide(list(WIDE_MV))))
-        inputs = sorted(decisions)
-        bracket = frontend.threshold_bracket(inputs, [decisions[value] for value in inputs])
-        if not closed(bracket):
-            return bracket
-    while bracket[1] - bracket[0] > RESOLUTION_MV + 1e-9:
-        inputs = refine(*bracket, frontend.CYCLES)
-        inner = frontend.threshold_bracket(inputs, decide(inputs))
-        bracket = (max(bracket[0], inner[0]), min(bracket[1], inner[1]))
-    return bracket
+    low, high = -SPAN_MV, SPAN_MV
+    at_low, at_high = decide(low), decide(high)
+    if at_low and not at_high:
+        raise ValueError(f"decisions do not rise with the input: 1 at {low} mV, 0 at {high} mV")
+    while at_low:
+        if low <= -WIDEST_MV:
+            return -math.inf, low
+        low, high = low * WIDEST_MV / SPAN_MV, low
+        at_low = decide(low)
+    while not at_high:
+        if high >= WIDEST_MV:
+            return high, math.inf
+        low, high = high, high * WIDEST_MV / SPAN_MV
+        at_high = decide(high)
+    while high - low > RESOLUTION_MV:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return low, high
 
 
 def main():
@@ -74,12 +73,12 @@ def main():
     # after trim: where the whole comparator flips with the code found
     steps = []
 
-    def decide(inputs_mv):
+    def decide(input_mv):
         name = f"after_{len(steps) + 1}"
-        decisions, found = frontend.decide(run, folder, name, [value * 1e-3 for value in inputs_mv], code, False)
+        (one,), found = frontend.decide(run, folder, name, [input_mv * 1e-3], code, False)
         draws.check(found, f"check {name}")
         steps.append(name)
-        return decisions
+        return one
 
     low, high = flip_point(decide)
     for name, bound in (("after_low_mv", low), ("after_high_mv", high)):

@@ -74,34 +74,35 @@ def test_different_draws_between_decks_fail(capsys):
 
 
 def comparator(threshold_mv, calls=None):
-    def decide(inputs_mv):
+    def decide(input_mv):
         if calls is not None:
-            calls.append(list(inputs_mv))
-        assert len(inputs_mv) <= frontend.CYCLES
-        return [value > threshold_mv for value in inputs_mv]
+            calls.append(input_mv)
+        return input_mv > threshold_mv
     return decide
 
 
 @pytest.mark.parametrize("threshold", [-1.63, -0.31, 0.0, 0.07, 0.58, 1.72])
 def test_flip_point_within_a_tenth_of_a_millivolt(threshold):
-    low, high = offset.flip_point(comparator(threshold))
-    assert low < threshold <= high
-    assert high - low <= offset.RESOLUTION_MV + 1e-9
-
-
-def test_flip_point_beyond_the_coarse_inputs():
     calls = []
-    low, high = offset.flip_point(comparator(-4.2, calls))
-    assert low < -4.2 <= high and high - low <= offset.RESOLUTION_MV + 1e-9
-    assert any(min(inputs) <= -5.0 for inputs in calls)
+    low, high = offset.flip_point(comparator(threshold, calls))
+    assert low <= threshold < high
+    assert high - low <= offset.RESOLUTION_MV
+    assert len(calls) == 8
+
+
+@pytest.mark.parametrize("threshold", [-4.2, 3.3])
+def test_flip_point_beyond_the_first_span(threshold):
+    calls = []
+    low, high = offset.flip_point(comparator(threshold, calls))
+    assert low <= threshold < high and high - low <= offset.RESOLUTION_MV
+    assert max(abs(value) for value in calls) == offset.WIDEST_MV
 
 
 def test_flip_point_out_of_reach_stays_open():
-    assert offset.flip_point(comparator(9.0)) == (7.0, math.inf)
-    assert offset.flip_point(comparator(-9.0)) == (-math.inf, -7.0)
+    assert offset.flip_point(comparator(9.0)) == (8.0, math.inf)
+    assert offset.flip_point(comparator(-9.0)) == (-math.inf, -8.0)
 
 
-def test_refine_spacing_and_count():
-    points = offset.refine(0.25, 0.75, 8)
-    assert points == pytest.approx([0.35, 0.45, 0.55, 0.65])
-    assert len(offset.refine(-1.75, 1.75, 8)) == 8
+def test_falling_decisions_fail():
+    with pytest.raises(ValueError, match="do not rise"):
+        offset.flip_point(lambda value: value < 0)

@@ -24,7 +24,8 @@ rinp inp_source vinp 50
 rinn inn_source vinn 50
 
 * clock and reset from the bench
-vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p 31.05n 62.5n)
+.param duty=0.5
+vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p {duty*62.5n-0.2n} 62.5n)
 vrst rst_source 0 pwl(0 0 200n 0 200.2n {vdd})
 xclkbuf clk clk_source vdd vss sg13g2_buf_2
 xrstbuf rst_n rst_source vdd vss sg13g2_buf_2

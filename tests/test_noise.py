@@ -1,0 +1,142 @@
+import math
+
+import numpy as np
+import pytest
+
+from echelon import bench, noise
+from echelon.ngspice import SimulationError
+
+CASES = bench.ROOT / "tests" / "cases" / "noise"
+
+
+def test_white_density_over_its_band():
+    frequency = np.geomspace(1.0, 1e10, 181)
+    density = np.full(frequency.size, 30e-9)
+    power = noise.band_power(frequency, density, 100.0, 2e8)
+    assert power == pytest.approx(30e-9 ** 2 * (2e8 - 100.0), rel=1e-4)
+    assert noise.band_power(frequency, density, 100.0, 1e8) == pytest.approx(power / 2, rel=1e-4)
+
+
+def test_flicker_density_gives_its_logarithm():
+    frequency = np.geomspace(1.0, 1e10, 181)
+    corner = 1e-12
+    density = np.sqrt(corner / frequency)
+    assert noise.band_power(frequency, density, 1e3, 1e6) == pytest.approx(corner * math.log(1e3), rel=1e-4)
+
+
+def test_band_outside_the_spectrum_fails():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    density = np.full(frequency.size, 1e-9)
+    with pytest.raises(noise.NoiseError, match="outside"):
+        noise.band_power(frequency, density, 100.0, 1e8)
+    with pytest.raises(noise.NoiseError, match="outside"):
+        noise.band_power(frequency, density, 1e8, 1e7)
+
+
+def test_silent_or_broken_density_fails():
+    frequency = np.geomspace(1e3, 1e9, 61)
+    with pytest.raises(noise.NoiseError, match="no noise"):
+        noise.band_power(frequency, np.zeros(frequency.size), 1e4, 1e8)
+    density = np.full(frequency.size, 1e-9)
+    density[10] = math.nan
+    with pytest.raises(noise.NoiseError, match="not finite"):
+        noise.band_power(frequency, density, 1e4, 1e8)
+    with pytest.raises(noise.NoiseError, match="rising"):
+        noise.band_power(frequency[::-1], np.full(frequency.size, 1e-9), 1e4, 1e8)
+
+
+def test_edge_jitter_of_a_known_charge():
+    # 4e-24 A^2/Hz over 1 ns is a charge of sqrt(2e-33) C, against 1 uA
+    assert noise.edge_jitter_s(4e-24, 1e-6, 1e-9) == pytest.approx(math.sqrt(2e-33) / 1e-6, rel=1e-9)
+    assert noise.edge_jitter_s(4e-24, 2e-6, 1e-9) == pytest.approx(math.sqrt(2e-33) / 2e-6, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter_s(4e-24, 0.0, 1e-9)
+
+
+def test_loop_jitter_splits_the_loop_by_the_stage_delays():
+    up, down = (4e-24, 1e-6), (1e-22, 1e-4)
+    loop = noise.loop_jitter_s(2.5e-9, 0.3e-9, 0.2e-9, up, down)
+    expected = math.hypot(noise.edge_jitter_s(*up, 1.5e-9), noise.edge_jitter_s(*down, 1.0e-9))
+    assert loop == pytest.approx(expected, rel=1e-9)
+    swapped = noise.loop_jitter_s(2.5e-9, 0.2e-9, 0.3e-9, up, down)
+    assert swapped < loop
+
+
+def test_referral_of_a_known_lead():
+    assert noise.input_referred_mv(1.6e-12, 16e-12) == pytest.approx(0.1)
+    assert noise.input_referred_mv(1.6e-12, 8e-12) == pytest.approx(0.2)
+    with pytest.raises(noise.NoiseError, match="positive"):
+        noise.input_referred_mv(1.6e-12, -16e-12)
+
+
+def test_combination_is_root_sum_square():
+    assert noise.combined(0.3, 0.4) == pytest.approx(0.5)
+    assert noise.combined(0.4, 0.3) == pytest.approx(0.5)
+
+
+def synthetic_edges(loop, lead_per_loop, start_lead, count=10):
+    pt = 20e-9 + loop * np.arange(count)
+    return {"pt": pt, "nt": pt + start_lead + lead_per_loop * np.arange(count)}
+
+
+def test_lead_per_loop_of_known_rings():
+    plus = synthetic_edges(2.5e-9, 3.2e-12, 12e-12)
+    minus = synthetic_edges(2.5e-9, -3.2e-12, -12e-12)
+    loop, lead = noise.lead_per_loop(plus, minus, 0.2)
+    assert loop == pytest.approx(2.5e-9, rel=1e-6)
+    assert lead == pytest.approx(16e-12, rel=1e-6)
+
+
+def test_lead_cancels_what_the_input_does_not_make():
+    plus = synthetic_edges(2.5e-9, 3.2e-12 + 1e-12, 0.0)
+    minus = synthetic_edges(2.5e-9, -3.2e-12 + 1e-12, 0.0)
+    assert noise.lead_per_loop(plus, minus, 0.2)[1] == pytest.approx(16e-12, rel=1e-6)
+
+
+def test_lead_of_the_wrong_sign_fails():
+    plus = synthetic_edges(2.5e-9, -3.2e-12, 0.0)
+    minus = synthetic_edges(2.5e-9, 3.2e-12, 0.0)
+    with pytest.raises(noise.NoiseError, match="does not gain"):
+        noise.lead_per_loop(plus, minus, 0.2)
+
+
+def test_spectrum_is_read_back():
+    frequency, density = noise.read_spectrum(CASES / "spectrum.txt")
+    assert frequency.tolist() == [100.0, 1e3, 1e4]
+    assert density[1] == pytest.approx(3e-8)
+
+
+def test_garbled_spectrum_fails():
+    with pytest.raises(SimulationError, match="not a frequency and a density"):
+        noise.read_spectrum(CASES / "spectrum_garbled.txt")
+
+
+def test_missing_or_empty_spectrum_fails(tmp_path):
+    with pytest.raises(SimulationError, match="no spectrum"):
+        noise.read_spectrum(tmp_path / "absent.txt")
+    (tmp_path / "empty.txt").write_text("\n")
+    with pytest.raises(SimulationError, match="too few"):
+        noise.read_spectrum(tmp_path / "empty.txt")
+
+
+def test_missing_edge_fails():
+    found = {"plus_pt_1": 1e-9, "plus_pt_2": 3.5e-9}
+    with pytest.raises(SimulationError, match="plus_pt_3"):
+        noise.edge_times(found, "plus_pt", 3)
+    found["plus_pt_3"] = 2e-9
+    with pytest.raises(SimulationError, match="do not follow"):
+        noise.edge_times(found, "plus_pt", 3)
+
+
+def test_ring_stage_and_pair_from_a_netlist():
+    devices = noise.core_devices((CASES / "core.spice").read_text())
+    inp, inn = noise.pair_devices(devices)
+    assert (inp.drain, inn.drain) == ("dp", "dn")
+    stage = noise.ring_stage(devices, "dp")
+    assert (stage.starve.name, stage.switch.name, stage.pull_down.name) == ("XMS2P", "XMP2P", "XMN2P")
+    assert (stage.input, stage.output) == ("pr1", "pr2")
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(bench.BenchError, match="no vco_core"):
+        noise.core_devices(".subckt other A B\n.ends\n")
