@@ -46,9 +46,9 @@ setup:
 demo: all
 	signoff sim signoff/echelon_eye.toml convert --corner typ
 
-# the configurations run side by side, because the long first one leaves most
-# cores idle near its end anyway; it prints as it goes, and the logs of the
-# others follow once all have ended
+# the configurations run side by side, the short ones on two threads, because
+# the long first one leaves most cores idle near its end; it prints as it goes,
+# and the logs of the others follow once all have ended
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 test: all
@@ -56,7 +56,7 @@ test: all
 	@mkdir -p build/test
 	@for config in $(wordlist 2,99,$(CONFIGS)); do \
 	  name=$$(basename $$config .toml); \
-	  ( signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	  ( signoff run $$config -j 2 > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
 	done; \
 	status=0; signoff run $(firstword $(CONFIGS)) || status=1; wait; \
 	for config in $(wordlist 2,99,$(CONFIGS)); do \

@@ -104,17 +104,24 @@ Second set of cases
        trimmed once at 27 C and 1.2 V is never seen. Ring mismatch referred
        to the input scales with temperature through gm/I.
      - serious
-     - The search is to run at 27 C and 1.2 V for each process and sample,
-       with after_mv and the static levels taken at the corner's supply and
-       temperature, and a drift budget.
-     - Not built yet, listed in signoff/pending.
+     - The search runs at 27 C and 1.2 V with the corner's process and the
+       sample's draws, and after_mv and the static levels are taken at the
+       corner's supply and temperature. The offset bench prints the input
+       pair's threshold draws and fails when a check deck's draws differ
+       from the search's.
+     - Benches offset and static at every corner. The drift is real: some
+       slow_cold and fast_hot samples leave more than 1 mV, and the
+       crossings up to 2.8 mV (doc/failures.rst, doc/crossings.rst), so
+       offset_after_trim is open in signoff/pending.
    * - S2
      - A comparator slower than its slot but faster than 120 ns passes every
        row, while the converter takes each late trial as 0 and sets LATE.
      - serious
      - The comparator bench counts any decision not done 90 ns after EN as
-       an error. The benches print LATE.
-     - Bench comparator (errors). Bench convert (late_any).
+       an error. Static and convert count the levels whose conversion ends
+       with LATE set.
+     - Bench comparator (errors). Rows static_late (every corner) and
+       convert_late (typ).
    * - S3
      - A binary search on single decisions is thrown off by comparator
        noise near a threshold, which a noiseless transient cannot show.
@@ -122,14 +129,17 @@ Second set of cases
      - Each search step can be decided by a majority of an odd number of
        conversions.
      - tests/test_trim.py (0.35 mV rms noise, 0.3 mV from a threshold,
-       101 votes). The tester-log reader is not built yet.
+       101 votes). The tester-log reader and the vote count from the noise
+       estimate (echelon.tester, tests/test_tester.py, the trim procedure
+       in the README).
    * - S4
      - An offset read from ring timing can differ from the threshold at
        which the whole comparator decides.
      - serious
      - The offset bench reads no node inside the comparator. After the search
-       the whole front end is enabled at +-0.33, +-1 and +-2 mV with the
-       code found, and after_mv is the largest offset that the flip allows.
+       the flip point of the whole front end's first decision is bisected to
+       0.1 mV with the code found, and after_mv is the largest offset that
+       the bracket allows.
      - Bench offset (after_mv). A first cut that read the pair's drain
        voltages disagreed with the decisions by about 4 mV on one sample.
    * - S5
@@ -171,7 +181,7 @@ The schematic converter was read again once it converted at typical.
        same sign, the easy case for memory.
      - minor
      - Small inputs of the opposite sign after each large one.
-     - Not built yet, listed in signoff/pending.
+     - Bench comparator, 27 enables at every corner, on the extracted core.
    * - C3
      - The static levels at typ stopped with 'timestep too small' at 1.99 us.
      - serious
@@ -184,10 +194,16 @@ The schematic converter was read again once it converted at typical.
      - The forced decision takes 70 ns at slow_cold on the schematic, and
        extraction adds delay inside a 90.6 ns window.
      - serious
-     - Keep 10 ns of margin after extraction.
-     - Not built yet (the core is not drawn).
+     - Keep 10 ns of margin after extraction. The drawn core is compact
+       (1010 um2, 65.5 fF of wiring in all) and the two rings are translated
+       copies, equal to about 0.01 fF a node.
+     - signoff/vco_comparator.toml: the slowest decision on the extracted
+       core is 56.0 ns at slow_cold, 34.6 ns inside the window.
    * - C5
      - A whole CI run takes far longer than the 30 minutes aimed at.
      - minor
      - Fewer devices where they do nothing (the 22-transistor dac_switch).
-     - CI time in the README. Not mended yet, listed in signoff/pending.
+       The configurations now run side by side. The dac_switch is not
+       slimmed yet, because the negative array swaps the references and so
+       needs both devices of each reference gate.
+     - CI time in the README.

@@ -200,3 +200,13 @@ Offset drift after a production trim
    fast_hot. Setting mm_ok=0 on single devices cannot split a sample's
    offset: it skips their draws and shifts the draws of every later device,
    which makes another sample.
+
+Bisection step stopped at lockstep ring edges
+   With the extracted core, one slow_cold offset sample stopped in the last
+   step of the flip-point bisection (0.1875 mV, 28 ns after EN) with
+   'timestep too small'. The bisection runs toward the input at which both
+   rings are in lockstep, which is where Newton failed before (see the
+   static stop above). The same deck 1 uV higher ran through and decided 0.
+   A front-end deck that stops this way is now run once more 1 uV higher,
+   which is far below the 0.1 mV resolution, and the log says so; a second
+   stop fails the bench.

@@ -55,7 +55,7 @@ def read_draws(log, devices):
     return tuple(found[device.lower()] for device in devices)
 
 
-def decide(run, folder, name, inputs_v, trim_code, trim_search):
+def decide_once(run, folder, name, inputs_v, trim_code, trim_search):
     """One transient with a cycle for each input, first trial code.
 
     Returns the decision of every cycle and, where the models draw mismatch,
@@ -77,6 +77,25 @@ def decide(run, folder, name, inputs_v, trim_code, trim_search):
     decisions = [decision({"dec": found[f"dec{k}"] > half, "done": found[f"done{k}"] > half})
                  for k in range(1, len(inputs_v) + 1)]
     return decisions, draws
+
+
+NUDGE_V = 1e-6
+
+
+def decide(run, folder, name, inputs_v, trim_code, trim_search):
+    """decide_once, run again 1 uV higher where the first run stops at a timestep too small.
+
+    Near balance both rings switch in lockstep and Newton can fail at a single
+    timepoint; any small change of the input moves the edges off it. A second
+    stop fails the bench.
+    """
+    try:
+        return decide_once(run, folder, name, inputs_v, trim_code, trim_search)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print(f"{name} stopped with a timestep too small; run again {NUDGE_V * 1e6:g} uV higher")
+        return decide_once(run, folder, f"{name}_nudged", [value + NUDGE_V for value in inputs_v], trim_code, trim_search)
 
 
 class Draws:

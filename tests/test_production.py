@@ -106,3 +106,34 @@ def test_flip_point_out_of_reach_stays_open():
 def test_falling_decisions_fail():
     with pytest.raises(ValueError, match="do not rise"):
         offset.flip_point(lambda value: value < 0)
+
+
+def test_a_lockstep_stop_is_run_again_once_nudged(monkeypatch, capsys):
+    calls = []
+
+    def stops_first(run, folder, name, inputs_v, trim_code, trim_search):
+        calls.append((name, list(inputs_v)))
+        if len(calls) == 1:
+            raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 2.3e-07")
+        return [inputs_v[0] > 0], None
+
+    monkeypatch.setattr(frontend, "decide_once", stops_first)
+    assert frontend.decide({}, "folder", "after_8", [0.0], 29, False) == ([True], None)
+    assert calls == [("after_8", [0.0]), ("after_8_nudged", [frontend.NUDGE_V])]
+    assert "after_8 stopped" in capsys.readouterr().out
+
+
+def test_a_second_stop_or_another_error_fails(monkeypatch):
+    def always(run, folder, name, inputs_v, trim_code, trim_search):
+        raise ngspice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(frontend, "decide_once", always)
+    with pytest.raises(ngspice.SimulationError):
+        frontend.decide({}, "folder", "after_1", [0.0], 29, False)
+
+    def other(run, folder, name, inputs_v, trim_code, trim_search):
+        raise ngspice.SimulationError("measure dec1 failed")
+
+    monkeypatch.setattr(frontend, "decide_once", other)
+    with pytest.raises(ngspice.SimulationError, match="measure"):
+        frontend.decide({}, "folder", "after_1", [0.0], 29, False)
