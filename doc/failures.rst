@@ -207,6 +207,7 @@ Bisection step stopped at lockstep ring edges
    'timestep too small'. The bisection runs toward the input at which both
    rings are in lockstep, which is where Newton failed before (see the
    static stop above). The same deck 1 uV higher ran through and decided 0.
-   A front-end deck that stops this way is now run once more 1 uV higher,
-   which is far below the 0.1 mV resolution, and the log says so; a second
-   stop fails the bench.
+   A second sample stopped the same way. A front-end deck that stops this
+   way is now run again up to three times, 1 uV higher, 1 uV lower and 2 uV
+   higher, which is far below the 0.1 mV resolution, and the log says so; a
+   stop on every nudge fails the bench.

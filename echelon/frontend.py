@@ -79,23 +79,32 @@ def decide_once(run, folder, name, inputs_v, trim_code, trim_search):
     return decisions, draws
 
 
-NUDGE_V = 1e-6
+NUDGES_V = (1e-6, -1e-6, 2e-6)
 
 
 def decide(run, folder, name, inputs_v, trim_code, trim_search):
-    """decide_once, run again 1 uV higher where the first run stops at a timestep too small.
+    """decide_once, run again a few microvolts off where a run stops at a timestep too small.
 
     Near balance both rings switch in lockstep and Newton can fail at a single
-    timepoint; any small change of the input moves the edges off it. A second
-    stop fails the bench.
+    timepoint; any small change of the input moves the edges off it. A stop
+    on every nudge fails the bench.
     """
     try:
         return decide_once(run, folder, name, inputs_v, trim_code, trim_search)
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
-        print(f"{name} stopped with a timestep too small; run again {NUDGE_V * 1e6:g} uV higher")
-        return decide_once(run, folder, f"{name}_nudged", [value + NUDGE_V for value in inputs_v], trim_code, trim_search)
+        stopped = error
+    for attempt, nudge in enumerate(NUDGES_V, 1):
+        print(f"{name} stopped with a timestep too small; run again {nudge * 1e6:+g} uV off")
+        try:
+            return decide_once(run, folder, f"{name}_nudged{attempt}", [value + nudge for value in inputs_v],
+                               trim_code, trim_search)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower():
+                raise
+            stopped = error
+    raise stopped
 
 
 class Draws:

@@ -119,17 +119,21 @@ def test_a_lockstep_stop_is_run_again_once_nudged(monkeypatch, capsys):
 
     monkeypatch.setattr(frontend, "decide_once", stops_first)
     assert frontend.decide({}, "folder", "after_8", [0.0], 29, False) == ([True], None)
-    assert calls == [("after_8", [0.0]), ("after_8_nudged", [frontend.NUDGE_V])]
+    assert calls == [("after_8", [0.0]), ("after_8_nudged1", [frontend.NUDGES_V[0]])]
     assert "after_8 stopped" in capsys.readouterr().out
 
 
-def test_a_second_stop_or_another_error_fails(monkeypatch):
+def test_a_stop_on_every_nudge_or_another_error_fails(monkeypatch):
+    names = []
+
     def always(run, folder, name, inputs_v, trim_code, trim_search):
+        names.append(name)
         raise ngspice.SimulationError("Timestep too small")
 
     monkeypatch.setattr(frontend, "decide_once", always)
     with pytest.raises(ngspice.SimulationError):
         frontend.decide({}, "folder", "after_1", [0.0], 29, False)
+    assert names == ["after_1"] + [f"after_1_nudged{k}" for k in range(1, len(frontend.NUDGES_V) + 1)]
 
     def other(run, folder, name, inputs_v, trim_code, trim_search):
         raise ngspice.SimulationError("measure dec1 failed")
