@@ -213,14 +213,16 @@ def core_devices(netlist):
 
 
 def pair_devices(devices):
-    """The input transistors on INP and INN."""
-    pair = {}
+    """The input transistors on INP and on INN, each side as one or more fingers on one drain."""
+    pair = []
     for side in ("inp", "inn"):
         found = [device for device in devices if device.model == NMOS and device.gate == side]
-        if len(found) != 1:
-            raise bench.BenchError(f"{len(found)} input transistors on {side.upper()}, not one")
-        pair[side] = found[0]
-    return pair["inp"], pair["inn"]
+        if not found:
+            raise bench.BenchError(f"no input transistor on {side.upper()}")
+        if len({(device.drain, device.source) for device in found}) != 1:
+            raise bench.BenchError(f"the input fingers on {side.upper()} do not share a drain and a source")
+        pair.append(found)
+    return tuple(pair)
 
 
 def ring_stage(devices, rail):
@@ -259,16 +261,20 @@ def template_body(path, folder, params=None):
 def pair_noise(run, folder, pair):
     """Input-referred density of the pair with its loads, tail and bias, and its operating point."""
     inp, inn = pair
+
+    def gm(fingers):
+        return " + ".join(f"@{finger.path('xcore.' + finger.name.lower())}[gm]" for finger in fingers)
+
     body = "\n".join([
         template_body(PAIR, folder),
         ".control",
         "op",
-        f"let dp_op_v = v(xcore.{inp.drain})",
-        f"let dn_op_v = v(xcore.{inn.drain})",
-        f"let inp_gm = @{inp.path('xcore.' + inp.name.lower())}[gm]",
-        f"let inn_gm = @{inn.path('xcore.' + inn.name.lower())}[gm]",
+        f"let dp_op_v = v(xcore.{inp[0].drain})",
+        f"let dn_op_v = v(xcore.{inn[0].drain})",
+        f"let inp_gm = {gm(inp)}",
+        f"let inn_gm = {gm(inn)}",
         "print dp_op_v dn_op_v inp_gm inn_gm",
-        f"noise v(xcore.{inp.drain},xcore.{inn.drain}) vdiff dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
+        f"noise v(xcore.{inp[0].drain},xcore.{inn[0].drain}) vdiff dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
         "setplot noise1",
         "wrdata pair_input.txt inoise_spectrum",
         ".endc"])
@@ -368,7 +374,7 @@ def main():
 
     devices = core_devices(Path(run["SIGNOFF_NETLIST"]).read_text())
     pair = pair_devices(devices)
-    rails = (pair[0].drain, pair[1].drain)
+    rails = (pair[0][0].drain, pair[1][0].drain)
     stages = {"p": ring_stage(devices, rails[0]), "n": ring_stage(devices, rails[1])}
 
     # loop time, lead and stage delays from the transient

@@ -131,10 +131,17 @@ def test_missing_edge_fails():
 def test_ring_stage_and_pair_from_a_netlist():
     devices = noise.core_devices((CASES / "core.spice").read_text())
     inp, inn = noise.pair_devices(devices)
-    assert (inp.drain, inn.drain) == ("dp", "dn")
+    assert [device.name for device in inp] == ["XMINP", "XMINP2"]
+    assert (inp[0].drain, inn[0].drain) == ("dp", "dn")
     stage = noise.ring_stage(devices, "dp")
     assert (stage.starve.name, stage.switch.name, stage.pull_down.name) == ("XMS2P", "XMP2P", "XMN2P")
     assert (stage.input, stage.output) == ("pr1", "pr2")
+
+
+def test_input_fingers_on_two_drains_fail():
+    devices = noise.core_devices((CASES / "core.spice").read_text().replace("XMINP2 dp", "XMINP2 dn"))
+    with pytest.raises(bench.BenchError, match="do not share"):
+        noise.pair_devices(devices)
 
 
 def test_netlist_without_the_core_fails():

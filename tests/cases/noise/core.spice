@@ -1,8 +1,10 @@
-** input pair with diode loads and the first two stages of ring P, as xschem writes vco_core
+** input pair (INP in two fingers, as an extraction writes it) with diode loads and
+** the first two stages of ring P
 .subckt vco_core VDD VSS VREFP INP INN EN ENB RUN PT PTB NT NTB
 *.iopin VDD
 XMTAIL1 tail nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
-XMINP dp INP tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
+XMINP dp INP tail VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+XMINP2 dp INP tail VSS sg13_lv_nmos w=1u l=0.5u ng=1 m=1
 XMINN dn INN tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
 XMLOADP dp dp VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMLOADN dn dn VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
