@@ -89,10 +89,20 @@ def assemble(run, title, body):
                       f".include {kit}", body.rstrip(), ".end", ""])
 
 
+def run_params(body, environ):
+    """Values of the template's own .params that the run sets, such as duty under --at duty=0.45.
+
+    signoff puts them into the header, which comes before the template's
+    defaults, and ngspice keeps the last definition.
+    """
+    names = re.findall(r"(?m)(?:^\.param\s+|\s)(\w+)\s*=", "\n".join(re.findall(r"(?m)^\.param .*$", body)))
+    return {name: environ[f"SIGNOFF_{name.upper()}"] for name in names if f"SIGNOFF_{name.upper()}" in environ}
+
+
 def deck(template, folder, run, title, params):
-    """The template deck for this run, with the given params."""
+    """The template deck for this run, with the run's own values of its params, then the given ones."""
     body = inlined(template, folder).split("\n", 1)[1]
     body = re.sub(r"(?m)^\.end\s*$", "", body)
-    for name, value in params.items():
+    for name, value in (run_params(body, os.environ) | params).items():
         body = substitute(body, rf"^(\.param .*\b{name}=)\S+", rf"\g<1>{value}", f"param {name}")
     return assemble(run, title, body)

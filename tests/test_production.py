@@ -141,3 +141,20 @@ def test_a_stop_on_every_nudge_or_another_error_fails(monkeypatch):
     monkeypatch.setattr(frontend, "decide_once", other)
     with pytest.raises(ngspice.SimulationError, match="measure"):
         frontend.decide({}, "folder", "after_1", [0.0], 29, False)
+
+
+def test_run_params_reach_the_template_defaults():
+    body = ".param trim_code=32 trim_search=0 level_scale=1\n.param duty=0.5\nvclk c 0 pulse(0 1 10n 200p 200p {duty*62.5n-0.2n} 62.5n)\n"
+    environ = {"SIGNOFF_DUTY": "0.45", "SIGNOFF_VDD": "1.08", "SIGNOFF_TRIM_CODE": "7"}
+    assert bench.run_params(body, environ) == {"duty": "0.45", "trim_code": "7"}
+    assert bench.run_params(body, {}) == {}
+
+
+def test_deck_takes_the_run_duty_and_keeps_explicit_params(tmp_path, monkeypatch):
+    template = tmp_path / "rig.sp"
+    template.write_text("title\n.param trim_code=32 trim_search=0\n.param duty=0.5\n.tran 1n 2u\n.end\n")
+    run = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice"}
+    monkeypatch.setenv("SIGNOFF_DUTY", "0.55")
+    monkeypatch.setenv("SIGNOFF_TRIM_CODE", "3")
+    text = bench.deck(template, tmp_path, run, "t", params={"trim_code": 40})
+    assert ".param duty=0.55" in text and "trim_code=40 " in text and "duty=0.5\n" not in text
