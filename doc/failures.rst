@@ -211,3 +211,10 @@ Bisection step stopped at lockstep ring edges
    way is now run again up to three times, 1 uV higher, 1 uV lower and 2 uV
    higher, which is far below the 0.1 mV resolution, and the log says so; a
    stop on every nudge fails the bench.
+
+Convert at 45 % duty stopped on the schematic core
+   The convert bench at slow_cold with the clock at 45 % duty stopped at
+   6.24 us, in the fourth level, with 'timestep too small', on the schematic
+   core without wire loads. The cause was not traced. The same run with the
+   extracted core converted every level exactly, and the schematic core is no
+   longer simulated by any bench.

@@ -115,9 +115,13 @@ m = s/8. A search visits at most seven steps, so at most 7e-5 of the searches
 leave more than s/2 + m. The votes average only noise that is independent from
 one conversion to the next, so drift and low-frequency noise are not reduced.
 
-The comparator noise estimate from .noise is not in this tree yet, so the
-count is given for three values of sigma, with s = 1.33 mV and m = 0.166 mV.
-The search time counts seven steps of n conversions at 2 us each.
+The count is given below for three values of sigma, with s = 1.33 mV and
+m = 0.166 mV. A step near its threshold is decided after NMAX loops, so sigma
+is the comparator's NMAX noise. The noise bench (an estimate from .noise, on
+the extracted core) gives 0.22 mV at typ and 0.50 mV at fast_hot. The tester
+works at 27 C, where a fast part lies between the two, so the procedure takes
+the 0.5 mV row. The search time counts seven steps of n conversions at 2 us
+each.
 
 =========  =========================  =====  ===============  ===========
 sigma      one conversion wrong at m  n      step wrong at m  search time
@@ -131,7 +135,8 @@ The search error is s/2 + s/8 = 0.83 mV at s = 1.33 mV. The trim_step bench
 of the clean-clone run gave s = 1.326 to 1.328 mV at every corner, from the
 schematic. Against the 1 mV limit of offset_after_trim, 0.17 mV is left for
 the error of the s/2 shift of TRIM_SEARCH and for the drift from the search
-condition to the operating corner, neither of which is estimated here. At the
+condition to the operating corner. The offset bench measures the sum at
+every corner, and some samples at slow_cold and fast_hot drift by more. At the
 largest step that the trim_step rows allow (1.55 mV) the search error becomes
 0.97 mV, with n = 95 at 0.35 mV.
 
