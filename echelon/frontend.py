@@ -89,22 +89,14 @@ def decide(run, folder, name, inputs_v, trim_code, trim_search):
     timepoint; any small change of the input moves the edges off it. A stop
     on every nudge fails the bench.
     """
-    try:
-        return decide_once(run, folder, name, inputs_v, trim_code, trim_search)
-    except ngspice.SimulationError as error:
-        if "timestep too small" not in str(error).lower():
-            raise
-        stopped = error
-    for attempt, nudge in enumerate(NUDGES_V, 1):
-        print(f"{name} stopped with a timestep too small; run again {nudge * 1e6:+g} uV off")
+    for attempt, nudge in enumerate((0.0, *NUDGES_V)):
+        label = f"{name}_nudged{attempt}" if attempt else name
         try:
-            return decide_once(run, folder, f"{name}_nudged{attempt}", [value + nudge for value in inputs_v],
-                               trim_code, trim_search)
+            return decide_once(run, folder, label, [value + nudge for value in inputs_v], trim_code, trim_search)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower():
+            if "timestep too small" not in str(error).lower() or attempt == len(NUDGES_V):
                 raise
-            stopped = error
-    raise stopped
+            print(f"{label} stopped with a timestep too small; run again {NUDGES_V[attempt] * 1e6:+g} uV off")
 
 
 class Draws:
