@@ -1,9 +1,12 @@
 """Front-end runs for the trim search and the offset: one deck a step, each cycle 300 ns."""
 
+import functools
 import math
 import re
+from pathlib import Path
 
 from echelon import bench, ngspice
+from echelon.trim import TrimOutOfRange, search
 
 RIG = bench.ROOT / "bench" / "include" / "frontend.sp"
 CYCLE_NS = 300
@@ -38,6 +41,11 @@ def pair_devices(netlist):
     return paths["INP"] + paths["INN"]
 
 
+@functools.lru_cache
+def netlist_pair_devices(path):
+    return pair_devices(Path(path).read_text())
+
+
 DRAW = re.compile(r"^@(\S+)\[delvto\]\s*=\s*(" + ngspice.NUMBER + r")\s*$", re.M)
 
 
@@ -66,7 +74,7 @@ def decide_once(run, folder, name, inputs_v, trim_code, trim_search):
     padded = list(inputs_v) + [inputs_v[-1]] * (CYCLES - len(inputs_v))
     params = " ".join(f"vin{index}={value:.6g}" for index, value in enumerate(padded, 1))
     measures = [line for cycle in range(1, len(inputs_v) + 1) for line in cycle_measures(cycle)]
-    devices = pair_devices(open(run["SIGNOFF_NETLIST"]).read()) if bench.has_mismatch(run) else []
+    devices = netlist_pair_devices(run["SIGNOFF_NETLIST"]) if bench.has_mismatch(run) else []
     body = "\n".join([f".param {params} trim_code={trim_code} trim_search={int(trim_search)}",
                       bench.inlined(RIG, folder), f".tran 0.1n {len(inputs_v) * CYCLE_NS}n 0 2n", *measures,
                       *([draws_control(devices)] if devices else [])])
@@ -123,21 +131,24 @@ def search_decision(run, folder, code, draws):
     return one
 
 
-def threshold_bracket(inputs_v, decisions):
-    """The input range in which the decision flips from 0 to 1, open-ended where no flip is seen.
+def production_search(run, folder):
+    """The tester's trim search at 1.2 V and 27 C with the run's process and mismatch.
 
-    The decisions of a noiseless comparator rise with the input, so anything
-    else means the bench or the circuit is broken.
+    Prints where it ran and the code found, and returns the code with the
+    sample's draws, against which every later deck is checked; a search that
+    runs off the trim range prints why and returns None.
     """
-    if len(inputs_v) != len(decisions) or not inputs_v:
-        raise ValueError("one decision for each input")
-    pairs = sorted(zip(inputs_v, decisions))
-    levels = [int(value) for _, value in pairs]
-    if levels != sorted(levels):
-        raise ValueError(f"decisions do not rise with the input: {pairs}")
-    low = max((value for value, one in pairs if not one), default=-math.inf)
-    high = min((value for value, one in pairs if one), default=math.inf)
-    return low, high
+    tester = bench.production_run(run, folder)
+    draws = Draws()
+    try:
+        code = search(lambda step: search_decision(tester, folder, step, draws)).code
+    except TrimOutOfRange as error:
+        print(f"trim search: {error}")
+        return None, draws
+    print(f"trim_code = {code}")
+    print(f"search at {tester['SIGNOFF_VDD']} V and {tester['SIGNOFF_TEMP']} C, "
+          f"check at {run['SIGNOFF_VDD']} V and {run['SIGNOFF_TEMP']} C")
+    return code, draws
 
 
 def largest_magnitude(bracket):

@@ -14,10 +14,10 @@ import sys
 from pathlib import Path
 
 from echelon import bench, frontend, ngspice
-from echelon.trim import MIDPOINT, TrimOutOfRange, search
+from echelon.trim import MIDPOINT
 
 STEP_MV = 1.33
-SPAN_MV = 2.0
+SPAN_MV = 1.6
 WIDEST_MV = 8.0
 RESOLUTION_MV = 0.1
 
@@ -26,8 +26,8 @@ def flip_point(decide):
     """Bracket of the input at which the decision flips, by bisection to the resolution.
 
     decide takes one input in mV and returns its decision. The search starts
-    from +-2 mV and widens once to +-8 mV; a flip beyond that leaves the
-    bracket open on its side.
+    from +-1.6 mV, which five halvings bring to 0.1 mV, and widens once to
+    +-8 mV; a flip beyond that leaves the bracket open on its side.
     """
     low, high = -SPAN_MV, SPAN_MV
     at_low, at_high = decide(low), decide(high)
@@ -43,7 +43,7 @@ def flip_point(decide):
             return high, math.inf
         low, high = high, high * WIDEST_MV / SPAN_MV
         at_high = decide(high)
-    while high - low > RESOLUTION_MV:
+    while high - low > RESOLUTION_MV * (1 + 1e-9):
         middle = 0.5 * (low + high)
         if decide(middle):
             high = middle
@@ -55,17 +55,9 @@ def flip_point(decide):
 def main():
     run = bench.environment()
     folder = Path(run["SIGNOFF_DIR"])
-    tester = bench.production_run(run, folder)
-    draws = frontend.Draws()
-
-    try:
-        code = search(lambda code: frontend.search_decision(tester, folder, code, draws)).code
-    except TrimOutOfRange as error:
-        print(f"trim search: {error}")
+    code, draws = frontend.production_search(run, folder)
+    if code is None:
         return 1
-    print(f"trim_code = {code}")
-    print(f"search at {tester['SIGNOFF_VDD']} V and {tester['SIGNOFF_TEMP']} C, check at {run['SIGNOFF_VDD']} V "
-          f"and {run['SIGNOFF_TEMP']} C")
 
     # before trim: what the code found cancels, with the nominal step
     print(f"before_mv = {-(code - MIDPOINT) * STEP_MV:.4f}")

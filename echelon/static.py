@@ -9,7 +9,6 @@ import sys
 from pathlib import Path
 
 from echelon import bench, frontend, ngspice
-from echelon.trim import TrimOutOfRange, search
 
 TEMPLATE = bench.ROOT / "bench" / "convert.sp"
 LEVELS = 8
@@ -18,19 +17,12 @@ LEVELS = 8
 def main():
     run = bench.environment()
     folder = Path(run["SIGNOFF_DIR"])
-    tester = bench.production_run(run, folder)
-    draws = frontend.Draws()
-    try:
-        result = search(lambda code: frontend.search_decision(tester, folder, code, draws))
-    except TrimOutOfRange as error:
-        print(f"trim search: {error}")
+    code, _ = frontend.production_search(run, folder)
+    if code is None:
         return 1
-    print(f"trim_code = {result.code}")
-    print(f"search at {tester['SIGNOFF_VDD']} V and {tester['SIGNOFF_TEMP']} C, levels at {run['SIGNOFF_VDD']} V "
-          f"and {run['SIGNOFF_TEMP']} C")
 
-    text = bench.deck(TEMPLATE, folder, run, f"echelon-eye static levels, trim code {result.code}",
-                      params={"trim_code": result.code})
+    text = bench.deck(TEMPLATE, folder, run, f"echelon-eye static levels, trim code {code}",
+                      params={"trim_code": code})
     wanted = [f"code{k}" for k in range(1, LEVELS + 1)] + [f"error{k}" for k in range(1, LEVELS + 1)]
     found = ngspice.run(text, folder, "levels", wanted=wanted + ["max_error_lsb", "late_levels"], minutes=90)
     for k in range(1, LEVELS + 1):

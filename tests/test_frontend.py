@@ -5,22 +5,9 @@ import pytest
 from echelon import bench, frontend
 
 
-def test_bracket_of_a_known_threshold():
-    inputs = [-2.0, -1.0, -0.33, 0.33, 1.0, 2.0]
-    decisions = [value > 0.5 for value in inputs]
-    assert frontend.threshold_bracket(inputs, decisions) == (0.33, 1.0)
-
-
-def test_bracket_ignores_input_order():
-    inputs = [1.0, -1.0, 0.33, -0.33]
-    decisions = [value > -0.5 for value in inputs]
-    assert frontend.threshold_bracket(inputs, decisions) == (-1.0, -0.33)
-
-
-def test_open_brackets_keep_their_closed_bound():
-    assert frontend.threshold_bracket([-1.0, 1.0], [True, True])[1] == -1.0
-    assert frontend.threshold_bracket([-1.0, 1.0], [False, False])[0] == 1.0
+def test_open_bracket_keeps_its_closed_bound():
     assert frontend.largest_magnitude((1.0, math.inf)) == 1.0
+    assert frontend.largest_magnitude((-math.inf, -1.0)) == 1.0
 
 
 def test_largest_magnitude_takes_the_worse_side():
@@ -28,16 +15,6 @@ def test_largest_magnitude_takes_the_worse_side():
     assert frontend.largest_magnitude((-1.0, 0.33)) == 1.0
     with pytest.raises(ValueError):
         frontend.largest_magnitude((-math.inf, math.inf))
-
-
-def test_falling_decisions_fail():
-    with pytest.raises(ValueError, match="do not rise"):
-        frontend.threshold_bracket([-1.0, 0.0, 1.0], [True, False, True])
-
-
-def test_one_decision_for_each_input():
-    with pytest.raises(ValueError):
-        frontend.threshold_bracket([-1.0, 1.0], [True])
 
 
 def test_a_trial_without_done_is_zero():

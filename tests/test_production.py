@@ -81,20 +81,20 @@ def comparator(threshold_mv, calls=None):
     return decide
 
 
-@pytest.mark.parametrize("threshold", [-1.63, -0.31, 0.0, 0.07, 0.58, 1.72])
+@pytest.mark.parametrize("threshold", [-1.55, -0.31, 0.0, 0.07, 0.58, 1.52])
 def test_flip_point_within_a_tenth_of_a_millivolt(threshold):
     calls = []
     low, high = offset.flip_point(comparator(threshold, calls))
     assert low <= threshold < high
-    assert high - low <= offset.RESOLUTION_MV
-    assert len(calls) == 8
+    assert high - low == pytest.approx(offset.RESOLUTION_MV)
+    assert len(calls) == 7
 
 
-@pytest.mark.parametrize("threshold", [-4.2, 3.3])
+@pytest.mark.parametrize("threshold", [-1.63, 1.72, -4.2, 3.3])
 def test_flip_point_beyond_the_first_span(threshold):
     calls = []
     low, high = offset.flip_point(comparator(threshold, calls))
-    assert low <= threshold < high and high - low <= offset.RESOLUTION_MV
+    assert low <= threshold < high and high - low == pytest.approx(offset.RESOLUTION_MV)
     assert max(abs(value) for value in calls) == offset.WIDEST_MV
 
 
