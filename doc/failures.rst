@@ -218,3 +218,17 @@ Convert at 45 % duty stopped on the schematic core
    core without wire loads. The cause was not traced. The same run with the
    extracted core converted every level exactly, and the schematic core is no
    longer simulated by any bench.
+
+Rings pulled into lock near balance
+   An attempt to aim the after-trim bisection from the rings' time lead,
+   interpolated between two inputs, missed the flip point by 0.14 mV, so
+   the offset bench keeps its plain bisection. The two decks behind it were
+   one fast_hot sample (1.32 V, 85 C, extracted core, trim code 29) at 0 and
+   -0.8 mV, with the taps saved. At 0 mV the lead of ring P grew from 17 to
+   87 ps over eight loops, while at -0.8 mV it stayed at -23 to -31 ps from
+   the second loop to the eighth. The flip point lies at -0.44 to -0.50 mV,
+   so at -0.8 mV the rings run locked at a fixed phase and the lead stops
+   growing with the loop count. Their coupling through the shared supply,
+   bias and tail pulls them together, which is one cause of the small lead
+   a loop at fast_hot (see the offset drift above), and a forced decision
+   there is taken on the locked phase. The coupling is not removed yet.
