@@ -130,16 +130,24 @@ signoff/echelon_eye.toml static --corner slow_cold --at duty=0.45,0.55``. The
 clock source of the converter rig takes its high time from the parameter
 ``duty``, 0.5 unless a run sets it.
 
-The target has not been run. When the runs below were made, the static bench
-ignored the duty: ``--at`` puts ``.param duty`` into the run's header, which a
-command bench includes at the top of its decks, and the rig's own
-``.param duty=0.5`` came later and won in ngspice. A plain deck gets the value
-again after its own lines from signoff, so the plain convert bench did take
-the duty. The command benches now give each ``.param`` of their template the
-value that the run names in SIGNOFF_<NAME>, so the target would take it, but
-it has not been run since.
+``make duty`` was run on 24 December 2026 in a clone of commit 9a2f64f,
+with the extracted comparator core (capacitance only). The trim search ran
+at 1.2 V and 27 C with the ss models, and the eight levels at 1.08 V and
+-40 C with the code found. Both runs converted every level exactly.
 
-In its place the convert bench (the whole converter on transistors, the same
+======  ==============================  ======================================  =============  ===========  ==========
+Duty    Run                             Codes of the eight levels               max_error_lsb  late_levels  Trim code
+======  ==============================  ======================================  =============  ===========  ==========
+45 %    9a2f64f, static, extracted      4, 150, 300, 450, 575, 700, 870, 1019   0              0            32
+55 %    9a2f64f, static, extracted      4, 150, 300, 450, 575, 700, 870, 1019   0              0            32
+======  ==============================  ======================================  =============  ===========  ==========
+
+The target ended with a non-zero status because the static bench of that
+commit printed no model_code_diff_lsb, whose row was not built then. Before
+the static bench took the duty, the convert bench was run at both duties,
+as below.
+
+The convert bench (the whole converter on transistors, the same
 eight DC levels, TRIM fixed at 32 and no trim search) was run at slow_cold
 with ``--at duty=0.45`` and ``--at duty=0.55`` on 23 December 2026. The
 first two runs took the tree of commit b086074 with the schematic core. The
@@ -157,5 +165,4 @@ Duty    Run                                Codes of the eight levels            
 
 At both duties every code was exact and no conversion ended LATE. The first
 45 % run stopped at 6.24 us, in the fourth level, with 'timestep too small',
-which gives no figure. The static bench itself, with its trim search, has not
-been run at either duty.
+which gives no figure.
