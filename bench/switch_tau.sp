@@ -25,7 +25,7 @@ vlow low 0 0
 * in the converter. The comparator is left off because the top switches hold
 * the top plates while tracking.
 xcdacp vdd 0 vinp vrefp vrefn sample low low low low low low low low low low topp cdac
-xcdacn vdd 0 vinn vrefn vrefp sample low low low low low low low low low low topn cdac
+xcdacn vdd 0 vinn vrefp vrefn sample low low low low low low low low low low topn cdac_inverted
 xtopp vdd 0 topp vcmc toprst top_switch
 xtopn vdd 0 topn vcmc toprst top_switch
 xvcm vdd 0 vcmc on vcm_divider

@@ -202,8 +202,9 @@ The schematic converter was read again once it converted at typical.
    * - C5
      - A whole CI run takes far longer than the 30 minutes aimed at.
      - minor
-     - Fewer devices where they do nothing (the 22-transistor dac_switch).
-       The configurations now run side by side. The dac_switch is not
-       slimmed yet, because the negative array swaps the references and so
-       needs both devices of each reference gate.
+     - Fewer devices where they do nothing. The dac_switch has 14
+       transistors in place of 22 (a PMOS alone to VREFP and an NMOS alone
+       to VREFN), since the negative array now takes the true references
+       and the code through an inverter a bit. The configurations run side
+       by side.
      - CI time in the README.

@@ -15,8 +15,10 @@ Subcircuit size parameter missing
 N-side array could not reach its references
    With a PMOS alone to VREFP and an NMOS alone to VREFN, the negative array
    (whose instances swap VREFP and VREFN) could not pass 0.2 V through the
-   PMOS or 1.0 V through the NMOS at 1.08 V. Both reference switches are now
-   transmission gates.
+   PMOS or 1.0 V through the NMOS at 1.08 V. Both reference switches were
+   made transmission gates. Later the negative array was wired to the true
+   references with its code inverted (cdac_inverted), and the switch went
+   back to single devices, 14 transistors in place of 22.
 
 Bit capacitances off by up to 5 %
    The first cdac_char read 2.82 fF for bit 0 and a 0.52 % bit-9 error,

@@ -4,9 +4,9 @@
 + B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_SEARCH RST_N
 + DONE DEC LOOP
 
-* arrays: the negative side swaps the references, so one code drives both
+* arrays: the negative side takes the code inverted, so one code drives both
 xcdacp VDD VSS VINP VREFP VREFN SAMPLE B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 TOPP cdac
-xcdacn VDD VSS VINN VREFN VREFP SAMPLE B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 TOPN cdac
+xcdacn VDD VSS VINN VREFP VREFN SAMPLE B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 TOPN cdac_inverted
 
 * top plates
 xtopp VDD VSS TOPP VCMC TOPRST top_switch

@@ -14,7 +14,11 @@ C {ipin.sym} -200 240 0 0 {name=p7 lab=D}
 C {iopin.sym} -200 280 0 0 {name=p8 lab=BOT}
 C {devices/code_shown.sym} -200 400 0 0 {name=defaults only_toplevel=false value=".param size=1"}
 T {default size, overridden per instance} -200 360 0 0 0.2 0.2 {}
-T {sample drivers} 80 -120 0 0 0.2 0.2 {}
+T {sample inverter} 80 -120 0 0 0.2 0.2 {}
+T {nand, pmos gate} 530 -120 0 0 0.2 0.2 {}
+T {nor, nmos gate} 980 -120 0 0 0.2 0.2 {}
+T {input gate} 1430 -120 0 0 0.2 0.2 {}
+T {reference gates} 1430 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 0 0 0 {name=M1
 l=0.13u
 w=\{size*1.2u\}
@@ -27,7 +31,7 @@ C {lab_pin.sym} 120 30 0 0 {name=l1 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 120 -30 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 80 0 0 0 {name=l3 sig_type=std_logic lab=SAMPLE}
 C {lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VDD}
-T {fans out to the input gate, 2x nmos} 190 -10 0 0 0.2 0.2 {}
+T {2x nmos} 190 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 150 0 0 {name=M2
 l=0.13u
 w=\{size*0.6u\}
@@ -36,25 +40,38 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 120 0 0 {name=l5 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 120 180 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 180 0 0 {name=l5 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 120 120 0 0 {name=l6 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 80 150 0 0 {name=l7 sig_type=std_logic lab=SAMPLE}
 C {lab_pin.sym} 120 150 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {fans out to the input gate} 190 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 300 0 0 {name=M3
+T {drives the input pmos and the nand} 190 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M3
 l=0.13u
-w=\{size*1.2u\}
+w=\{size*0.6u\}
 ng=\{size\}
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 330 0 0 {name=l9 sig_type=std_logic lab=SON}
-C {lab_pin.sym} 120 270 0 0 {name=l10 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 80 300 0 0 {name=l11 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 120 300 0 0 {name=l12 sig_type=std_logic lab=VDD}
-T {drives the input gate, 2x nmos} 190 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 450 0 0 {name=M4
+C {lab_pin.sym} 570 30 0 0 {name=l9 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 570 -30 0 0 {name=l10 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 530 0 0 0 {name=l11 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 570 0 0 0 {name=l12 sig_type=std_logic lab=VDD}
+T {nand pull-up, drives one 0.5u pmos} 640 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 150 0 0 {name=M4
+l=0.13u
+w=\{size*0.6u\}
+ng=\{size\}
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 570 180 0 0 {name=l13 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 570 120 0 0 {name=l14 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 530 150 0 0 {name=l15 sig_type=std_logic lab=D}
+C {lab_pin.sym} 570 150 0 0 {name=l16 sig_type=std_logic lab=VDD}
+T {nand pull-up, drives one 0.5u pmos} 640 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 300 0 0 {name=M5
 l=0.13u
 w=\{size*0.6u\}
 ng=\{size\}
@@ -62,52 +79,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 120 420 0 0 {name=l13 sig_type=std_logic lab=SON}
-C {lab_pin.sym} 120 480 0 0 {name=l14 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 80 450 0 0 {name=l15 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 120 450 0 0 {name=l16 sig_type=std_logic lab=VSS}
-T {drives the input gate} 190 440 0 0 0.2 0.2 {}
-T {reference select} 530 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M5
-l=0.13u
-w=\{size*0.6u\}
-ng=\{size\}
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 570 30 0 0 {name=l17 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 570 -30 0 0 {name=l18 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 530 0 0 0 {name=l19 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 570 0 0 0 {name=l20 sig_type=std_logic lab=VDD}
-T {nand pull-up, as inverter} 640 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 150 0 0 {name=M6
-l=0.13u
-w=\{size*0.6u\}
-ng=\{size\}
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 570 180 0 0 {name=l21 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 570 120 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 530 150 0 0 {name=l23 sig_type=std_logic lab=D}
-C {lab_pin.sym} 570 150 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {nand pull-up, as inverter} 640 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 300 0 0 {name=M7
-l=0.13u
-w=\{size*0.6u\}
-ng=\{size\}
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 570 270 0 0 {name=l25 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 570 330 0 0 {name=l26 sig_type=std_logic lab=NS1}
-C {lab_pin.sym} 530 300 0 0 {name=l27 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 570 300 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 330 0 0 {name=l17 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 570 270 0 0 {name=l18 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 530 300 0 0 {name=l19 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 570 300 0 0 {name=l20 sig_type=std_logic lab=VSS}
 T {series pair, doubled} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 450 0 0 {name=M8
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 450 0 0 {name=M6
 l=0.13u
 w=\{size*0.6u\}
 ng=\{size\}
@@ -115,38 +92,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 570 420 0 0 {name=l29 sig_type=std_logic lab=NS1}
-C {lab_pin.sym} 570 480 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 530 450 0 0 {name=l31 sig_type=std_logic lab=D}
-C {lab_pin.sym} 570 450 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 480 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 570 420 0 0 {name=l22 sig_type=std_logic lab=NS1}
+C {lab_pin.sym} 530 450 0 0 {name=l23 sig_type=std_logic lab=D}
+C {lab_pin.sym} 570 450 0 0 {name=l24 sig_type=std_logic lab=VSS}
 T {series pair, doubled} 640 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 600 0 0 {name=M9
-l=0.13u
-w=\{size*0.6u\}
-ng=\{size\}
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 570 630 0 0 {name=l33 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 570 570 0 0 {name=l34 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 530 600 0 0 {name=l35 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 570 600 0 0 {name=l36 sig_type=std_logic lab=VDD}
-T {minimum per finger, 2x nmos} 640 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 750 0 0 {name=M10
-l=0.13u
-w=\{size*0.3u\}
-ng=\{size\}
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 570 720 0 0 {name=l37 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 570 780 0 0 {name=l38 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 530 750 0 0 {name=l39 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 570 750 0 0 {name=l40 sig_type=std_logic lab=VSS}
-T {minimum per finger} 640 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M11
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M7
 l=0.13u
 w=\{size*1.2u\}
 ng=\{size\}
@@ -154,12 +105,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 30 0 0 {name=l41 sig_type=std_logic lab=PS1}
-C {lab_pin.sym} 1020 -30 0 0 {name=l42 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 0 0 0 {name=l43 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1020 0 0 0 {name=l44 sig_type=std_logic lab=VDD}
-T {series pair, doubled} 1090 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M12
+C {lab_pin.sym} 1020 30 0 0 {name=l25 sig_type=std_logic lab=PS1}
+C {lab_pin.sym} 1020 -30 0 0 {name=l26 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 980 0 0 0 {name=l27 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1020 0 0 0 {name=l28 sig_type=std_logic lab=VDD}
+T {series pair, doubled, 2x nmos} 1090 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 150 0 0 {name=M8
 l=0.13u
 w=\{size*1.2u\}
 ng=\{size\}
@@ -167,12 +118,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 180 0 0 {name=l45 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1020 120 0 0 {name=l46 sig_type=std_logic lab=PS1}
-C {lab_pin.sym} 980 150 0 0 {name=l47 sig_type=std_logic lab=SON}
-C {lab_pin.sym} 1020 150 0 0 {name=l48 sig_type=std_logic lab=VDD}
-T {series pair, doubled} 1090 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M13
+C {lab_pin.sym} 1020 180 0 0 {name=l29 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1020 120 0 0 {name=l30 sig_type=std_logic lab=PS1}
+C {lab_pin.sym} 980 150 0 0 {name=l31 sig_type=std_logic lab=SAMPLE}
+C {lab_pin.sym} 1020 150 0 0 {name=l32 sig_type=std_logic lab=VDD}
+T {series pair, doubled, 2x nmos} 1090 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 300 0 0 {name=M9
 l=0.13u
 w=\{size*0.3u\}
 ng=\{size\}
@@ -180,12 +131,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 270 0 0 {name=l49 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1020 330 0 0 {name=l50 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 300 0 0 {name=l51 sig_type=std_logic lab=SON}
-C {lab_pin.sym} 1020 300 0 0 {name=l52 sig_type=std_logic lab=VSS}
-T {nor pull-down, as inverter} 1090 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M14
+C {lab_pin.sym} 1020 330 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 270 0 0 {name=l34 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 980 300 0 0 {name=l35 sig_type=std_logic lab=SAMPLE}
+C {lab_pin.sym} 1020 300 0 0 {name=l36 sig_type=std_logic lab=VSS}
+T {nor pull-down, drives one 0.5u nmos} 1090 290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 450 0 0 {name=M10
 l=0.13u
 w=\{size*0.3u\}
 ng=\{size\}
@@ -193,39 +144,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1020 420 0 0 {name=l53 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1020 480 0 0 {name=l54 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 450 0 0 {name=l55 sig_type=std_logic lab=D}
-C {lab_pin.sym} 1020 450 0 0 {name=l56 sig_type=std_logic lab=VSS}
-T {nor pull-down, as inverter} 1090 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 600 0 0 {name=M15
-l=0.13u
-w=\{size*0.6u\}
-ng=\{size\}
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 630 0 0 {name=l57 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1020 570 0 0 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 980 600 0 0 {name=l59 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1020 600 0 0 {name=l60 sig_type=std_logic lab=VDD}
-T {minimum per finger, 2x nmos} 1090 590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 750 0 0 {name=M16
-l=0.13u
-w=\{size*0.3u\}
-ng=\{size\}
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 720 0 0 {name=l61 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1020 780 0 0 {name=l62 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 980 750 0 0 {name=l63 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1020 750 0 0 {name=l64 sig_type=std_logic lab=VSS}
-T {minimum per finger} 1090 740 0 0 0.2 0.2 {}
-T {input gate} 1430 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 0 0 0 {name=M17
+C {lab_pin.sym} 1020 480 0 0 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1020 420 0 0 {name=l38 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 980 450 0 0 {name=l39 sig_type=std_logic lab=D}
+C {lab_pin.sym} 1020 450 0 0 {name=l40 sig_type=std_logic lab=VSS}
+T {nor pull-down, drives one 0.5u nmos} 1090 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 0 0 0 {name=M11
 l=0.13u
 w=\{size*2u\}
 ng=\{size\}
@@ -233,12 +157,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 -30 0 0 {name=l65 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 30 0 0 {name=l66 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1430 0 0 0 {name=l67 sig_type=std_logic lab=SON}
-C {lab_pin.sym} 1470 0 0 0 {name=l68 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1470 30 0 0 {name=l41 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1470 -30 0 0 {name=l42 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 1430 0 0 0 {name=l43 sig_type=std_logic lab=SAMPLE}
+C {lab_pin.sym} 1470 0 0 0 {name=l44 sig_type=std_logic lab=VSS}
 T {halves the mid-rail tau peak at slow_cold} 1540 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 150 0 0 {name=M18
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 150 0 0 {name=M12
 l=0.13u
 w=\{size*2u\}
 ng=\{size\}
@@ -246,13 +170,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 180 0 0 {name=l69 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 120 0 0 {name=l70 sig_type=std_logic lab=VIN}
-C {lab_pin.sym} 1430 150 0 0 {name=l71 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 1470 150 0 0 {name=l72 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1470 180 0 0 {name=l45 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 1470 120 0 0 {name=l46 sig_type=std_logic lab=VIN}
+C {lab_pin.sym} 1430 150 0 0 {name=l47 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 1470 150 0 0 {name=l48 sig_type=std_logic lab=VDD}
 T {equal to nmos, both weak near 0.55 V} 1540 140 0 0 0.2 0.2 {}
-T {reference gates} 1430 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 350 0 0 {name=M19
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 350 0 0 {name=M13
 l=0.13u
 w=\{size*0.5u\}
 ng=\{size\}
@@ -260,12 +183,12 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 380 0 0 {name=l73 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 320 0 0 {name=l74 sig_type=std_logic lab=VREFP}
-C {lab_pin.sym} 1430 350 0 0 {name=l75 sig_type=std_logic lab=UPB}
-C {lab_pin.sym} 1470 350 0 0 {name=l76 sig_type=std_logic lab=VDD}
-T {MSB settles well under 31 ns} 1540 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 500 0 0 {name=M20
+C {lab_pin.sym} 1470 380 0 0 {name=l49 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 1470 320 0 0 {name=l50 sig_type=std_logic lab=VREFP}
+C {lab_pin.sym} 1430 350 0 0 {name=l51 sig_type=std_logic lab=UPB}
+C {lab_pin.sym} 1470 350 0 0 {name=l52 sig_type=std_logic lab=VDD}
+T {alone to 1.0 V, bit 9 settles to 0.1 mV in 4 ns at slow_cold} 1540 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 500 0 0 {name=M14
 l=0.13u
 w=\{size*0.5u\}
 ng=\{size\}
@@ -273,34 +196,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1470 470 0 0 {name=l77 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 530 0 0 {name=l78 sig_type=std_logic lab=VREFP}
-C {lab_pin.sym} 1430 500 0 0 {name=l79 sig_type=std_logic lab=UP}
-C {lab_pin.sym} 1470 500 0 0 {name=l80 sig_type=std_logic lab=VSS}
-T {full gate so the refs can swap} 1540 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 650 0 0 {name=M21
-l=0.13u
-w=\{size*0.5u\}
-ng=\{size\}
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1470 620 0 0 {name=l81 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 680 0 0 {name=l82 sig_type=std_logic lab=VREFN}
-C {lab_pin.sym} 1430 650 0 0 {name=l83 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 1470 650 0 0 {name=l84 sig_type=std_logic lab=VSS}
-T {MSB settles well under 31 ns} 1540 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 800 0 0 {name=M22
-l=0.13u
-w=\{size*0.5u\}
-ng=\{size\}
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1470 830 0 0 {name=l85 sig_type=std_logic lab=BOT}
-C {lab_pin.sym} 1470 770 0 0 {name=l86 sig_type=std_logic lab=VREFN}
-C {lab_pin.sym} 1430 800 0 0 {name=l87 sig_type=std_logic lab=DNB}
-C {lab_pin.sym} 1470 800 0 0 {name=l88 sig_type=std_logic lab=VDD}
-T {full gate so the refs can swap} 1540 790 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1470 530 0 0 {name=l53 sig_type=std_logic lab=VREFN}
+C {lab_pin.sym} 1470 470 0 0 {name=l54 sig_type=std_logic lab=BOT}
+C {lab_pin.sym} 1430 500 0 0 {name=l55 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 1470 500 0 0 {name=l56 sig_type=std_logic lab=VSS}
+T {alone to 0.2 V, bit 9 settles to 0.1 mV in 4 ns at slow_cold} 1540 490 0 0 0.2 0.2 {}

@@ -49,7 +49,8 @@ rtrim0 trim0_source trim0 1k
 rsearch search_source trim_search 1k
 xon on vdd vss sg13g2_tiehi
 
-* first trial code: bit 9 high, bits 8 to 0 and the dummy low
+* first trial code: bit 9 high, bits 8 to 0 and the dummy low on the positive
+* array, and the same code inverted on the negative array
 xmsb msb vdd vss sg13g2_tiehi
 xrest rest vdd vss sg13g2_tielo
 * each half of an array is one MIM of 512 units (31.68 um square, 1510 fF),
@@ -60,8 +61,8 @@ xswp9 vdd vss vinp vrefp vrefn sample msb botp9 dac_switch size=32
 xswprest vdd vss vinp vrefp vrefn sample rest botprest dac_switch size=32
 xunitsn9 topn botn9 cap_cmim w=31.68u l=31.68u
 xunitsnrest topn botnrest cap_cmim w=31.68u l=31.68u
-xswn9 vdd vss vinn vrefn vrefp sample msb botn9 dac_switch size=32
-xswnrest vdd vss vinn vrefn vrefp sample rest botnrest dac_switch size=32
+xswn9 vdd vss vinn vrefp vrefn sample rest botn9 dac_switch size=32
+xswnrest vdd vss vinn vrefp vrefn sample msb botnrest dac_switch size=32
 xwirep topp vss cparasitic c=40f
 xwiren topn vss cparasitic c=40f
 
