@@ -41,7 +41,7 @@ build/logic/echelon_eye_logic.spice: build/logic/echelon_eye_logic.v echelon/gat
 	$(PYTHON) -m echelon.gates $< $(STDCELL_SPICE) > $@
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 demo: all
 	signoff sim signoff/echelon_eye.toml convert --corner typ
@@ -78,9 +78,15 @@ build/gds/vco_core.gds: layout/vco_core.py
 doc/vco_core_layout.png: build/gds/vco_core.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
+# the model at one corner on two samples, judged against the specification's
+# sndr and inl rows; the planted fault on the arrays runs it as its own check
+check-model: all
+	-signoff sim signoff/echelon_eye.toml model --corner typ --samples 2 -j 2 --out build/check_model
+	$(PYTHON) -m echelon.model_check build/check_model
+
 # once outside CI: each block's shortest bench at the crossing corners, and the
 # static bench at the ends of the clock's duty range
-.PHONY: crossings duty
+.PHONY: crossings duty check-model
 
 crossings: netlists cosim
 	signoff sim bench/crossings.toml comparator cdac_char switch_tau trim_step offset \
@@ -88,3 +94,16 @@ crossings: netlists cosim
 
 duty: all
 	signoff sim signoff/echelon_eye.toml static --corner slow_cold --at duty=0.45,0.55 -j 2 --out build/duty
+
+# real-number model of the converter with its testbench, for Icarus
+MODEL_RTL := rtl/model/model_params.sv $(filter-out rtl/model/model_params.sv,$(wildcard rtl/model/*.sv))
+
+.PHONY: model
+
+model: build/model/echelon_eye_model.vvp
+
+all: model
+
+build/model/echelon_eye_model.vvp: $(MODEL_RTL) $(RTL)
+	@mkdir -p build/model
+	iverilog -g2012 -s echelon_eye_model_tb -o $@ $(MODEL_RTL) $(RTL)

@@ -52,6 +52,17 @@ def sndr_db(codes, cycles):
     return 10 * math.log10(signal / rest)
 
 
+def spectrum_dbfs(codes):
+    """One-sided power spectrum of a record in dB against a full-scale sine, with frequency in cycles a sample."""
+    record = np.asarray(codes, dtype=float)
+    if record.size < 16:
+        raise MeasureError("too short a record for a spectrum")
+    count = record.size
+    power = np.abs(np.fft.rfft(record - record.mean())) ** 2 * 2 / count ** 2
+    full_scale = (CODES / 2) ** 2 / 2
+    return np.arange(power.size) / count, 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+
+
 def transitions(codes, points_per_lsb):
     """Transition levels 1 to 1023 in LSB from the code density of a uniform ramp."""
     counts = np.bincount(np.asarray(codes, dtype=int), minlength=CODES)

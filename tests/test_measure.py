@@ -71,6 +71,15 @@ def test_constant_record_fails():
         measure.sndr_db(np.full(SAMPLES, 512.0), CYCLES)
 
 
+def test_spectrum_of_a_full_scale_sine_peaks_at_zero_dbfs():
+    phase = 2 * np.pi * CYCLES * np.arange(SAMPLES) / SAMPLES
+    frequency, level = measure.spectrum_dbfs(512 + 512 * np.sin(phase))
+    assert frequency[np.argmax(level)] == pytest.approx(CYCLES / SAMPLES)
+    assert level.max() == pytest.approx(0, abs=0.01)
+    _, half = measure.spectrum_dbfs(512 + 256 * np.sin(phase))
+    assert half.max() == pytest.approx(-6.02, abs=0.01)
+
+
 # inl and dnl
 
 def test_ideal_ramp():

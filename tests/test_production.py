@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from echelon import bench, frontend, ngspice, offset
+from echelon import bench, frontend, ngspice, offset, static
 
 HEADER = """* run at ss, 1.08 V, -40 C
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch
@@ -158,3 +158,11 @@ def test_deck_takes_the_run_duty_and_keeps_explicit_params(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_TRIM_CODE", "3")
     text = bench.deck(template, tmp_path, run, "t", params={"trim_code": 40})
     assert ".param duty=0.55" in text and "trim_code=40 " in text and "duty=0.5\n" not in text
+
+
+def test_static_levels_come_from_the_convert_deck(tmp_path):
+    assert static.level_codes() == [4, 150, 300, 450, 575, 700, 870, 1019]
+    deck = tmp_path / "convert.sp"
+    deck.write_text("title\n.param c1=4 c2=150 c3=300 c4=450 c5=575 c6=700 c7=870\n")
+    with pytest.raises(bench.BenchError):
+        static.level_codes(deck)
