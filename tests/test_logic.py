@@ -8,7 +8,10 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 KIT_CELLS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
-BENCHES = ROOT / "tests" / "rtl"
+BENCHES = {
+    "tb_logic": ROOT / "tests" / "rtl" / "tb_logic.sv",
+    "tb_logic_reset": ROOT / "bench" / "logic" / "tb_logic_reset.sv",
+}
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 
 
@@ -22,7 +25,7 @@ def run_bench(bench, workdir, sources=None):
     sources = rtl_sources() if sources is None else sources
     binary = workdir / f"{bench}.vvp"
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(BENCHES / f"{bench}.sv")],
+        ["iverilog", "-g2012", "-o", str(binary), *map(str, sources), str(BENCHES[bench])],
         capture_output=True, text=True, timeout=120,
     )
     assert compiled.returncode == 0, compiled.stderr

@@ -24,7 +24,10 @@ module tb_logic_reset;
 
   int passed = 0;
   int failed = 0;
-  int unknown = 0;
+
+  // every output bit that has been x or z at a check since reset
+  localparam int OUTPUT_BITS = 26;
+  logic [OUTPUT_BITS-1:0] unknown_bits = '0;
 
   task automatic check(input bit ok, input string what);
     if (ok) begin
@@ -36,9 +39,11 @@ module tb_logic_reset;
   endtask
 
   task automatic check_known(input string where);
-    logic [25:0] outputs;
+    logic [OUTPUT_BITS-1:0] outputs;
     outputs = {sample, toprst, en, force_decision, b, dout, ready, late};
-    if ($isunknown(outputs)) unknown++;
+    for (int i = 0; i < OUTPUT_BITS; i++) begin
+      if ($isunknown(outputs[i])) unknown_bits[i] = 1'b1;
+    end
     check(!$isunknown(outputs), $sformatf("unknown output %b %s", outputs, where));
   endtask
 
@@ -103,7 +108,7 @@ module tb_logic_reset;
     #1;
     check_reset_state("held in reset");
 
-    $display("unknown outputs: %0d", unknown);
+    $display("unknown outputs: %0d", $countones(unknown_bits));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
@@ -111,7 +116,7 @@ module tb_logic_reset;
   initial begin
     #20000;
     check(1'b0, "bench timed out");
-    $display("unknown outputs: %0d", unknown);
+    $display("unknown outputs: %0d", $countones(unknown_bits));
     $display("%0d passed, %0d failed", passed, failed);
     $finish;
   end
