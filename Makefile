@@ -84,9 +84,15 @@ check-model: all
 	-signoff sim signoff/echelon_eye.toml model --corner typ --samples 2 -j 2 --out build/check_model
 	$(PYTHON) -m echelon.model_check build/check_model
 
+# the comparator's decision time and loop count against input, on transistors
+# and on the model, at typ without mismatch; the README's table and a datasheet plot
+comparator-table: all
+	signoff sim signoff/echelon_eye.toml model --corner typ --samples 0 --out build/model_nominal
+	$(PYTHON) scripts/comparator_table.py build/model_nominal/spec/model/typ build/comparator_table
+
 # once outside CI: each block's shortest bench at the crossing corners, and the
 # static bench at the ends of the clock's duty range
-.PHONY: crossings duty check-model
+.PHONY: crossings duty check-model comparator-table
 
 crossings: netlists cosim
 	signoff sim bench/crossings.toml comparator cdac_char switch_tau trim_step offset \
