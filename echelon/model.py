@@ -595,13 +595,18 @@ def ensure_params(run, folder):
     return path
 
 
-def convert_levels(run, folder, trim_code, levels_v):
+def convert_levels(run, folder, trim_code, levels_v, noise=True):
     """Codes of the model for differential DC inputs in volts at a trim code, TRIM_SEARCH low.
 
     The parameter file already in the folder is used; without one, this run's
-    blocks are characterised first.
+    blocks are characterised first. With noise False the comparator's noise
+    is set to 0, to match a noiseless transistor transient.
     """
     params = ensure_params(run, folder)
+    if not noise:
+        values = read_params(params) | {"noise_mv": 0.0}
+        params = Path(folder) / "model_noiseless.params"
+        write_params(params, values, "this run's parameters with the comparator noise set to 0")
     compiled = compile_model(folder)
     codes, _, _ = simulate(params, folder, "model_levels", trim_code, False, compiled, levels_v=list(levels_v))
     return [int(code) for code in codes]

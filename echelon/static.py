@@ -5,7 +5,7 @@ The search runs at the tester's 1.2 V and 27 C with the corner's process, and
 the levels at the corner's own supply and temperature, so the figure carries
 the drift of the offset after a production trim. The model takes its
 parameters from this corner's blocks and converts the same levels with the
-same code.
+same code, noiseless as the transistor transient is.
 """
 
 import re
@@ -45,9 +45,10 @@ def main():
     print(f"max_error_lsb = {found['max_error_lsb']:.0f}")
     print(f"late_levels = {found['late_levels']:.0f}")
 
-    # the model on the same levels, with this corner's blocks and the same code
+    # the model on the same levels, with this corner's blocks and the same code,
+    # and without comparator noise, because the transistor transient has none
     inputs = [(level + 0.5 - 512) * LSB_V for level in level_codes()]
-    model_codes = model.convert_levels(run, folder, code, inputs)
+    model_codes = model.convert_levels(run, folder, code, inputs, noise=False)
     for k, value in enumerate(model_codes, 1):
         print(f"model_code{k} = {value}")
     difference = max(abs(value - found[f"code{k}"]) for k, value in enumerate(model_codes, 1))
