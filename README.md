@@ -18,7 +18,7 @@ The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, 
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit 0f5455d, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 85 minutes on 8 cores. The commits after it change documents, the no-colon rows of signoff/pending, the way a command bench takes a run's `--at` value of a template parameter (which only `make duty` uses), and the form of the loop that runs a stopped front-end deck again (same behaviour, checked by pytest only). Every bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The transistor figures below were read from one `.ci/run` in a clean clone at commit 0f5455d, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 85 minutes on 8 cores. That tree had the 22-transistor dac_switch and the bisection from +-2 mV. The later trees have the 14-transistor switch, whose convert at typ, tracking time constants and array error were run again with the same figures (see CI time), and whose offset samples draw other mismatch, since the draws follow the order of the devices; the offset figures of the next run will differ for that reason. Every bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
@@ -29,10 +29,12 @@ The figures below were read from one `.ci/run` in a clean clone at commit 0f5455
 | offset_before_trim | within +-40 mV | -10.0 to +7.3 mV at typ and fast_hot, -10.0 to +8.6 mV at slow_cold | offset | extracted core |
 | offset_after_trim (open) | at most 1 mV | 0.69 mV at typ; 1.06 mV at slow_cold (1 of 12 samples over); 1.25 mV at fast_hot (4 of 12 over) | offset | extracted core |
 | power at typ, 500 kS/s | at most 150 uW | 45.5 uW (VDD 41.4, VREFP 4.5, VREFN -0.5) | power, typ | extracted core, synthesised logic on transistors |
-| sndr, inl, model_agreement (open) | 56 dB, 1 LSB, 1 LSB | not built | model, static | |
-| logic_bench, logic_reset (open) | 0 | not built as sign-off benches | logic | |
-| logic setup and hold slack, route violations (open) | at least 0 ns, 0 | not built | flow | |
-| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | not built | model | printed only |
+| sndr: -0.5 dBFS coherent sine | at least 56 dB | 59.30 to 60.77 dB at typ, 60.00 at slow_cold, 56.99 at fast_hot (worst of 8 samples each) | model, 8 samples a corner, 24 December | model |
+| inl | within +-1 LSB | 0.49 / 0.40 / 0.63 LSB worst at typ / slow_cold / fast_hot | model, 8 samples a corner, 24 December | model |
+| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at typ (noiseless model); the model without its noise converted the slow_cold and fast_hot levels exactly with the codes 32 and 31 | static at typ on 32525ff with the model added | model and extracted core |
+| logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic, 24 December | RTL and model |
+| logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow, 24 December | routed logic |
+| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 56.99 dB at fast_hot (6 of 8 under), met at typ and slow_cold; 3.2 to 21.7 loops, missed at every corner | model | printed only |
 
 The project's own rows, from the same run:
 
@@ -47,7 +49,9 @@ The project's own rows, from the same run:
 | comparator_noise_nmax (open) | at most 0.2 mV | 0.13 / 0.22 / 0.50 mV (slow_cold / typ / fast_hot) | noise |
 | vco_comparator: core_decision_time, core_errors (open, vco_decide not drawn) | 120 ns, 0 | 56.0 ns at slow_cold, 0 errors, in the items /schematic | vco_comparator.toml |
 
-Both planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, and a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch) fails lvs.
+The rows on the model, the logic and the flow were not in that run. Their figures come from `signoff sim` runs of the model bench at each corner (8 samples), of the logic and flow benches, and of the static bench at typ with the model added, on 24 December. Four faults are planted now; the two below were caught in that run, and the two added since (the SAR register keeping a rejected trial bit, tests/faults/sar_keeps_trial_bit.patch, which gives 19 failures in the logic bench, and bits 7 and 8 swapped in the array, tests/faults/cdac_bits_swapped.patch, which brings the model to 16 dB SNDR and 128 LSB INL through `make check-model`) were each run on a patched copy.
+
+The two faults of that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, and a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch) fails lvs.
 
 The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.0625 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. At typ, where the search and the check share their conditions, every sample is within half a step and the bisection's resolution. At slow_cold and fast_hot the offset drifts between the search and the check, and 5 of the 24 samples there leave more than 1 mV. The rings' lead falls from 63 ps a loop per millivolt at slow_cold to 4 ps at fast_hot, so a timing mismatch between the rings is referred to the input very differently at each corner. doc/failures.rst records the three designs tried against the drift. Three of the 36 samples had a bisection step stop at lockstep ring edges, and each ran through 1 uV higher.
 
@@ -72,7 +76,9 @@ The benches of the run above, with the time each took on one core while the othe
 | vco_comparator.toml: DRC, LVS, extraction | one thread | 5.3 |
 | vco_comparator.toml: comparator on the extracted core | 3 corners, two threads | 9.1 |
 
-The whole run took 85 minutes, against the 60 minutes asked and the 30 aimed at, and it is listed as ci_time in signoff/pending. The power bench starts only once every offset sample has started, about 46 minutes into the run, and then ends it. The offset bench is the largest share: each decision is a deck of its own, and the bisection added eight decks to each sample.
+The whole run took 85 minutes by the clock of its log (76 minutes as CI timed it), against the 60 minutes asked and the 30 aimed at, and it is listed as ci_time in signoff/pending. The power bench starts only once every offset sample has started, about 46 minutes into the run, and then ends it, because the benches are taken in the order of the rows.
+
+Since that run, the offset bisection starts from +-1.6 mV and takes seven decks in place of eight, and the 14-transistor dac_switch made the whole-converter transient at typ 23 % faster (1943 s against 2512 s for convert, one core each on a shared machine). Added since are the model bench (24 runs of about 2 CPU-minutes, which also come before power in the order of the rows), the model run inside each static run (about 2 CPU-minutes), the logic bench (seconds), the flow (about 1.5 minutes) and two planted faults (the logic fault reruns the logic bench, the array fault runs the model on two samples at typ, about 3 minutes on two threads). A simulation of the queue on 8 cores puts the next whole run near 80 minutes, so ci_time stays open.
 
 ## Comparator core layout
 
@@ -144,11 +150,67 @@ The reader replays the search on the logged decisions, so each step must be at t
 
 A step whose threshold lies within a margin m = s/8 of the offset may go either way and then moves the result by at most one code, leaving at most s/2 + m = 0.83 mV. Every other step must go the right way, so the vote count is the smallest odd n for which the majority of n conversions at the margin is wrong with a probability of at most 1e-5 (`echelon.tester.vote_count`). A search step near its threshold is decided after NMAX loops, so sigma is the comparator's NMAX noise estimate: 0.22 mV at typ and 0.50 mV at fast_hot, from the noise bench on the extracted core (an estimate from .noise, see Results). The tester works at 27 C, where a fast part lies between the two, so the procedure takes sigma = 0.5 mV: 259 conversions a step and at most 3.6 ms a search (51 a step would do at typ). The search error that remains is s/2 + s/8 = 0.83 mV, which leaves 0.17 mV of the 1 mV after-trim budget for the drift from 1.2 V and 27 C to the operating corner. The offset bench shows more drift than that at some samples and corners, so offset_after_trim is open.
 
+## Model
+
+echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog model of echelon_eye_analog that runs with the real echelon_eye_logic in Icarus. Its pins are those of the macro, with VINP and VINN as reals in volts, plus the loop count of the last conversion. It reads its parameters from a text file named by `+params=FILE` and stops on a missing, unknown, repeated or garbled entry.
+
+| Part | Equation |
+|---|---|
+| sampler (sampler_model) | first-order tracking, dV/dt = (VIN - V) / tau(VIN), with tau from a table of 17 input levels a side; held when TOPRST falls |
+| arrays (cdac_model) | bit k is 2^k units plus one dummy unit, each unit drawn once per sample as C_k / 2^k x (1 + sigma x N(0,1)); the top plate moves by the charge of the bottom plates' steps over the whole top-plate capacitance, the array plus the rest (c_top) |
+| trim | shift (TRIM - 31.5) x s, plus s/2 with TRIM_SEARCH high |
+| comparator (vco_comparator_model) | first edge: lead_1 = g_1 (v + v_os1 + n_1); every later loop: lead_k = lead_k-1 + g (v + v_os + n_k); the detector fires when the lead passes the dead zone, and at NMAX the loop counter forces the sign of the last lead; LOOP edges follow the loop period, DONE follows the decision delay |
+
+The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
+
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+
+Runs of `signoff sim signoff/echelon_eye.toml model --samples 8` at each corner, on the tree before the 14-transistor dac_switch (the arrays' capacitances do not depend on the switch), gave:
+
+| Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops |
+|---|---|---|---|---|
+| typ | 59.30 to 60.77 | 0.25 to 0.49 | 0.25 to 0.44 | 4.3 to 15.5 |
+| slow_cold | 60.00 to 60.99 | 0.19 to 0.40 | 0.19 to 0.38 | 3.2 to 8.7 |
+| fast_hot | 56.99 to 59.45 | 0.33 to 0.63 | 0.38 to 0.56 | 5.8 to 21.7 |
+
+### Model against transistors
+
+`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops.
+
+| Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
+|---|---|---|---|---|---|---|
+| 0 | 33.00 | 8 | 1 | 32.79 | 8 | 1 |
+| 0.39 | 33.03 | 8 | 1 | 32.83 | 8 | 1 |
+| -0.39 | 33.02 | 8 | 0 | 32.82 | 8 | 0 |
+| 0.78 | 23.86 | 5 | 1 | 29.15 | 6 | 1 |
+| -0.78 | 29.98 | 7 | 0 | 32.85 | 8 | 0 |
+| 2 | 10.87 | 1 | 1 | 10.39 | 0 | 1 |
+| -2 | 14.44 | 2 | 0 | 16.64 | 2 | 0 |
+| 10 | 10.61 | 0 | 1 | 10.39 | 0 | 1 |
+| -10 | 10.62 | 0 | 0 | 10.39 | 0 | 0 |
+| 200 | 8.42 | 0 | 1 | 10.39 | 0 | 1 |
+| -200 | 8.48 | 0 | 0 | 10.39 | 0 | 0 |
+
+Every decision has the same sign on both. The loop counts agree within one loop. The model gives every first-edge decision the same delay, so it is up to 2 ns slow for large inputs, and near +-0.78 mV, where the transistors decide after five to seven loops, its decision times differ by up to 5 ns.
+
+## Logic
+
+sar_logic and loop_counter are joined in echelon_eye_logic, which is synthesised to kit cells for the transistor netlist (power bench) and simulated through d_cosim in the other converter benches. Two command benches check it in Icarus, and a third takes it through the kit's stock OpenROAD flow.
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| logic | bench/logic/tb_logic_model.sv around the real-number model on its nominal parameters (rtl/model/nominal.params, no mismatch, offset or noise): the eight DC levels and six more, READY after every conversion, a reset in the middle of a conversion, and the same model with rings starved to a 1000 ns loop, which must set LATE at mid-scale and clear it at full scale; then bench/logic/tb_logic_reset.sv, which counts every output bit left X or Z after reset | failures, reset_unknown_outputs |
+| flow | scripts/flow (config.mk, constraint.sdc and two track scripts) through $FLOW_HOME's Makefile for ihp-sg13g2, CLK at 62.5 ns and LOOP as its own 2.5 ns clock, CORNERS slow and fast with a 5 % derate on cells and nets | setup_slack_ns, hold_slack_ns, route_violations |
+
+The flow's lvs target fails as installed, so the bench runs the default target, which ends at finish, and no LVS of the logic is made. The two crossings between CLK and LOOP are each bounded to one loop period with set_max_delay and have no hold check: EN clears the loop counter, and DONE and DEC reach the CLK registers only at a slot's closing edge.
+
+The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this section gave 104 checks with no failure, no unknown output after reset, 0.867 ns of setup slack, 0.123 ns of hold slack and no route violation. The routed logic has 220 cells (40 flip-flops) on 3,676 um2 of cell area in a 12,470 um2 core.
+
 ## Crossings and clock duty
 
 Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table.
 
-The convert bench at slow_cold converted the eight levels exactly with the clock at 55 % duty (schematic core) and at 45 % duty (extracted core). The static bench, with its trim search, has not been run at either duty.
+`make duty` runs the static bench, with its production trim search, at slow_cold with the clock at 45 % and 55 % duty. Run on the extracted core at commit 9a2f64f, it converted the eight levels exactly at both duties with trim code 32 and no LATE. The convert bench at slow_cold had done the same earlier at both duties.
 
 ## Use
 
@@ -162,7 +224,7 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 
     make setup test
 
-`make crossings` and `make duty` are the runs outside CI. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced.
+`make crossings`, `make duty`, `make comparator-table` and `make check-model` are the runs outside CI (the last also serves the planted array fault). `python3 scripts/datasheet_plots.py doc/plots --model RUN --offsets VALUES --comparator TABLE` remakes the datasheet plots from their runs; it needs matplotlib, which `make setup` installs. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced. doc/datasheet.md is the datasheet.
 
 ## Layout of the repository
 
@@ -171,10 +233,10 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 | xschem/ | leaf cells: dac_switch, top_switch, vcm_divider, trim_dac, vco_core, vco_decide |
 | spice/ | cdac (one side), vco_comparator, echelon_eye_analog, echelon_eye |
 | layout/ | the KLayout script of vco_core and the script of its picture |
-| rtl/ | sar_logic, loop_counter, echelon_eye_logic (the synthesised top), d_cosim wrappers |
-| bench/ | ngspice decks of the benches, the rigs they include, the noise decks and the crossing corners |
-| echelon/ | trim search, tester-log reader, command benches (static, offset, noise), gate-netlist writer |
-| scripts/ | Yosys synthesis script |
+| rtl/ | sar_logic, loop_counter, echelon_eye_logic (the synthesised top), d_cosim wrappers, and the real-number model in rtl/model |
+| bench/ | ngspice decks of the benches, the rigs they include, the noise and model decks, the logic testbenches and the crossing corners |
+| echelon/ | trim search, tester-log reader, command benches (static, offset, noise, model, logic, flow), measurements (SNDR, INL, DNL), the model's own check, gate-netlist writer |
+| scripts/ | Yosys synthesis script, the OpenROAD flow configuration (scripts/flow), the comparator table and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | design review, design failures, trim procedure, crossings, layout picture |
+| doc/ | datasheet with its plots, design review, design failures, trim procedure, crossings, layout picture |

@@ -1,0 +1,122 @@
+# Echelon-eye datasheet
+
+Echelon-eye is a 10-bit, 500 kS/s successive-approximation ADC hard macro on IHP SG13G2. It is the diagnostics converter of an optical-transceiver chip and digitises received optical power, laser bias current and die temperature. The input is fully differential with a 1.6 Vpp full scale, the macro runs from one 1.2 V supply, and the clock and references come from outside.
+
+The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents starve two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
+
+## Block diagram
+
+```
+ VINP ─[dac_switch x11]─┬─ cdac (P) ─ TOPP ─┬─[top_switch]─ VCMC ─ vcm_divider
+                        │   trim_dac ───────┤
+ VREFP, VREFN ──────────┤                   ├── vco_comparator ── DONE, DEC, LOOP
+                        │   trim_dac ───────┤          ▲ EN, FORCE
+ VINN ─[dac_switch x11]─┴─ cdac (N) ─ TOPN ─┴─[top_switch]       │
+        ▲ SAMPLE, B[9:0]        ▲ TOPRST, TRIM[5:0]     sar_logic + loop_counter
+ CLK, RST_N, TRIM[5:0], TRIM_SEARCH ─────────────────▶ DOUT[9:0], READY, LATE
+```
+
+| Block | Function |
+|---|---|
+| dac_switch | bottom-plate switch of one bit: transmission gate to the input while sampling, then to VREFP or VREFN |
+| cdac | one binary array of repeated 1.35 um cap_cmim units (2^k units for bit k, plus a dummy unit) |
+| top_switch | holds a top plate at VCMC while TOPRST is high (bottom-plate sampling) |
+| vcm_divider | VCMC at about 0.7 VDD from a resistor divider, off in reset |
+| trim_dac | 6-bit trim arrays on both top plates, switched in opposite directions when SAMPLE falls |
+| vco_comparator | input pair, bias and both rings (vco_core, drawn), detector, arbiter and loop logic (vco_decide) |
+| sar_logic, loop_counter | sequencer, SAR and output registers, LATE flag, loop counter with FORCE at NMAX |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | core supply of the analog blocks and the logic |
+| VREFP, VREFN | reference | DAC references |
+| VINP, VINN | analog input | differential input, common mode (VREFP + VREFN) / 2 |
+| CLK | input | conversion clock, 32 cycles a conversion |
+| RST_N | input | active low, asynchronous assertion and synchronous release; holds the converter idle with the rings stopped and the divider off |
+| TRIM[5:0] | input, static | comparator offset trim, shift (TRIM - 31.5) x s |
+| TRIM_SEARCH | input, static | test mode of the trim search, adds s/2 to the shift |
+| DOUT[9:0] | output | result, offset binary; 512 is the first code above zero input |
+| READY | output | high for one CLK cycle after every conversion |
+| LATE | output | some trial of the last conversion ended without a decision |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| VREFP | | 1.0 | | V |
+| VREFN | | 0.2 | | V |
+| Input common mode | | 0.6 | | V |
+| Differential full scale | | 1.6 | | Vpp |
+| CLK frequency | | 16 | | MHz |
+| CLK duty | 45 | 50 | 55 | % |
+| Sample rate | | 500 | | kS/s |
+| LSB | | 1.5625 | | mV |
+
+The references are driven by the bench through 5 ohm, and the inputs through 50 ohm, in every simulation below.
+
+## Timing
+
+The sequencer counts CLK cycles 0 to 31. The input is tracked from the rising edge that starts cycle 30 until TOPRST falls at the falling edge in cycle 9, which is the sampling instant (720 ns of tracking). SAMPLE falls 31 ns later, at the rising edge of cycle 10, and the bottom plates and trim plates move to their first trial levels. Cycles 10 to 29 hold ten trial slots of two cycles (125 ns). The DAC takes the trial code at a slot's first rising edge, EN rises at the next falling edge, and the decision is taken and EN falls at the slot's closing rising edge, 94 ns after EN at 50 % duty (90.6 ns at 55 %). A trial without a decision by then is taken as 0 and sets LATE. DOUT, LATE and READY are updated at the rising edge that starts cycle 30.
+
+```
+cycle      29 | 30 | 31 | 0 ...  8 |  9 | 10 | 11 | 12 | 13 ... 28 | 29 | 30
+CLK       _/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_/‾\_/‾\_/‾\_ ... _/‾\_/‾\_/‾\_
+TOPRST    ______/‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾\______________________________/‾‾
+SAMPLE    ______/‾‾‾‾‾‾‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾\____________________________/‾‾
+EN        ______________________________________/‾‾‾\___/‾‾‾\_ ... ‾\_____
+DOUT      ======X================================================= ... ==X===
+READY     ______/‾‾\______________________________________________ ... _/‾‾\_
+```
+
+## Trim
+
+The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The code is found on the tester at 1.2 V and 27 C by a binary search on the first decision of a conversion (DOUT[9]) with VINP shorted to VINN at 0.6 V and TRIM_SEARCH high. Each step takes the majority of an odd number of conversions, 259 for the noise estimate at the fast corner, and a search takes six steps (seven at code 0 or 1). TRIM[5:0] is changed only after READY. The README's section on the trim gives the procedure, the tester-log format and its reader (`python3 -m echelon.tester LOG`), and doc/trim_procedure.rst the derivation of the vote count.
+
+## Performance
+
+The figures below come from the runs named in the last column, made on 23 and 24 December 2026. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The CI run at 0f5455d had the 22-transistor dac_switch, which the 14-transistor switch has since replaced with the same figures on the runs that were repeated (convert at typ, the tracking time constant and the array's binary error), and its offset samples drew other mismatch than the present tree does.
+
+| Row | Limit | At typ | Worst | Run | From |
+|---|---|---|---|---|---|
+| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 0 LSB (every corner) | CI at 0f5455d; static at typ on 32525ff; duty runs at slow_cold | transistors, extracted core |
+| Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | convert, 14-transistor switch | transistors, extracted core |
+| Comparator decision incl. forced, +-0.78 mV | 120 ns | 32.7 ns | 56.0 ns (slow_cold) | CI at 0f5455d | transistors, extracted core |
+| Comparator wrong or late decisions | 0 | 0 | 0 | CI at 0f5455d | transistors, extracted core |
+| Offset before trim | +-40 mV | within +-10 mV | -10.0 to +8.6 mV | CI at 0f5455d | transistors, extracted core |
+| Offset after trim | 1 mV | 0.69 mV | 1.25 mV (fast_hot, 4 of 12 over), open | CI at 0f5455d | transistors, extracted core |
+| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 59.30 to 60.77 dB | 56.99 dB (fast_hot) | model, 8 samples a corner | model |
+| INL | +-1 LSB | 0.49 LSB | 0.63 LSB (fast_hot) | model, 8 samples a corner | model |
+| DNL | | 0.44 LSB | 0.56 LSB (fast_hot) | model, 8 samples a corner | model |
+| Power at 500 kS/s | 150 uW | 45.5 uW | | CI at 0f5455d | transistors, synthesised logic |
+| Model against transistors, 8 levels | +-1 LSB | 0 LSB noiseless (1 LSB with the noise estimate) | | static at typ on 32525ff with the model added; the noiseless figure reran the model on that run's parameters | model and transistors |
+| Logic bench failures | 0 | 0 of 104 checks | | logic | RTL and model |
+| Unknown outputs after reset | 0 | 0 | | logic | RTL |
+| Setup slack, slow and fast, 5 % derate | at least 0 | | 0.867 ns | flow | routed logic |
+| Hold slack, slow and fast, 5 % derate | at least 0 | | 0.123 ns | flow | routed logic |
+| Detailed-route violations | 0 | 0 | | flow | routed logic |
+| SNDR, stretch | at least 59 dB | 59.30 dB | 56.99 dB (fast_hot, 6 of 8 under) | model | model |
+| Mean loops a conversion, stretch | at most 3 | 4.3 to 15.5 | 21.7 (fast_hot) | model | model |
+
+The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.31, 0.57 and 1.37 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.13, 0.22 and 0.50 mV, against budgets of 0.5 and 0.2 mV (CI at 0f5455d, extracted core). The offset after trim and the noise miss their limits at fast_hot because the rings' lead per loop and millivolt is small there and the two rings pull into lock near balance.
+
+## Curves
+
+The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1 of the 8-sample run), the offset rows of the CI run at 0f5455d and `make comparator-table`.
+
+![model spectrum](plots/model_spectrum.png)
+
+![model INL and DNL](plots/model_inl_dnl.png)
+
+![comparator against input](plots/comparator_vs_input.png)
+
+![offset over the samples](plots/offset_samples.png)
+
+## Comparator core layout
+
+The comparator core (input pair, bias, both rings and their tap buffers) is drawn by `layout/vco_core.py` in 1010 um2. The two rings are translated copies, stage beside stage, and the input pair is interdigitated between dummies. DRC (kit deck) is clean, LVS matches 60 devices, and the extracted wiring adds 65.5 fF.
+
+![vco_core layout](vco_core_layout.png)
