@@ -18,7 +18,7 @@ The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, 
 
 ## Results
 
-The transistor figures below were read from one `.ci/run` in a clean clone at commit 0f5455d, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 85 minutes on 8 cores. That tree had the 22-transistor dac_switch and the bisection from +-2 mV. The later trees have the 14-transistor switch, whose convert at typ, tracking time constants and array error were run again with the same figures (see CI time), and whose offset samples draw other mismatch, since the draws follow the order of the devices; the offset figures of the next run will differ for that reason. Every bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The figures below were read from one `.ci/run` in a clean clone at commit c3f8c45, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 89 minutes on 8 cores. The commits after it change only documents and the reason of the ci_time row. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
@@ -26,15 +26,15 @@ The transistor figures below were read from one `.ci/run` in a clean clone at co
 | static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at every corner; trim code 32 at typ and slow_cold, 31 at fast_hot; no LATE | static | extracted core |
 | comparator_time: longest decision incl. forced | at most 120 ns | 21.7 / 32.7 / 56.0 ns (fast_hot / typ / slow_cold) | comparator | extracted core |
 | comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, 27 enables each | comparator | extracted core |
-| offset_before_trim | within +-40 mV | -10.0 to +7.3 mV at typ and fast_hot, -10.0 to +8.6 mV at slow_cold | offset | extracted core |
-| offset_after_trim (open) | at most 1 mV | 0.69 mV at typ; 1.06 mV at slow_cold (1 of 12 samples over); 1.25 mV at fast_hot (4 of 12 over) | offset | extracted core |
-| power at typ, 500 kS/s | at most 150 uW | 45.5 uW (VDD 41.4, VREFP 4.5, VREFN -0.5) | power, typ | extracted core, synthesised logic on transistors |
-| sndr: -0.5 dBFS coherent sine | at least 56 dB | 59.30 to 60.77 dB at typ, 60.00 at slow_cold, 56.99 at fast_hot (worst of 8 samples each) | model, 8 samples a corner, 24 December | model |
-| inl | within +-1 LSB | 0.49 / 0.40 / 0.63 LSB worst at typ / slow_cold / fast_hot | model, 8 samples a corner, 24 December | model |
-| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at typ (noiseless model); the model without its noise converted the slow_cold and fast_hot levels exactly with the codes 32 and 31 | static at typ on 32525ff with the model added | model and extracted core |
-| logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic, 24 December | RTL and model |
-| logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow, 24 December | routed logic |
-| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 56.99 dB at fast_hot (6 of 8 under), met at typ and slow_cold; 3.2 to 21.7 loops, missed at every corner | model | printed only |
+| offset_before_trim | within +-40 mV | -10.0 to +21.9 mV | offset | extracted core |
+| offset_after_trim (open) | at most 1 mV | 0.7 mV at typ; 1.3 mV at slow_cold (2 of 12 samples over); 1.7 mV at fast_hot (3 of 12 over) | offset | extracted core |
+| sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 59.31 dB at typ, 60.00 at slow_cold, 56.99 at fast_hot | model | model |
+| inl | within +-1 LSB | 0.49 / 0.40 / 0.63 LSB worst at typ / slow_cold / fast_hot | model | model |
+| power at typ, 500 kS/s | at most 150 uW | 46.4 uW (VDD 42.4, VREFP 4.5, VREFN -0.5) | power, typ | extracted core, synthesised logic on transistors |
+| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at every corner (model without its noise estimate, as the transient has none) | static | model and extracted core |
+| logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic | RTL and model |
+| logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow | routed logic |
+| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 56.99 dB at fast_hot (6 of 24 samples under 59 dB, all at fast_hot); 3.2 to 21.7 loops, missed at every corner | model | printed only |
 
 The project's own rows, from the same run:
 
@@ -49,11 +49,9 @@ The project's own rows, from the same run:
 | comparator_noise_nmax (open) | at most 0.2 mV | 0.13 / 0.22 / 0.50 mV (slow_cold / typ / fast_hot) | noise |
 | vco_comparator: core_decision_time, core_errors (open, vco_decide not drawn) | 120 ns, 0 | 56.0 ns at slow_cold, 0 errors, in the items /schematic | vco_comparator.toml |
 
-The rows on the model, the logic and the flow were not in that run. Their figures come from `signoff sim` runs of the model bench at each corner (8 samples), of the logic and flow benches, and of the static bench at typ with the model added, on 24 December. Four faults are planted now; the two below were caught in that run, and the two added since (the SAR register keeping a rejected trial bit, tests/faults/sar_keeps_trial_bit.patch, which gives 19 failures in the logic bench, and bits 7 and 8 swapped in the array, tests/faults/cdac_bits_swapped.patch, which brings the model to 16 dB SNDR and 128 LSB INL through `make check-model`) were each run on a patched copy.
+All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench (19 failures on a patched copy run by hand), and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) bring the model to 16 dB SNDR and 128 LSB INL in `make check-model`, its own check.
 
-The two faults of that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, and a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch) fails lvs.
-
-The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.0625 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. At typ, where the search and the check share their conditions, every sample is within half a step and the bisection's resolution. At slow_cold and fast_hot the offset drifts between the search and the check, and 5 of the 24 samples there leave more than 1 mV. The rings' lead falls from 63 ps a loop per millivolt at slow_cold to 4 ps at fast_hot, so a timing mismatch between the rings is referred to the input very differently at each corner. doc/failures.rst records the three designs tried against the drift. Three of the 36 samples had a bisection step stop at lockstep ring edges, and each ran through 1 uV higher.
+The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. At typ, where the search and the check share their conditions, every sample is within half a step and the bisection's resolution. At slow_cold and fast_hot the offset drifts between the search and the check, and 5 of the 24 samples there leave more than 1 mV. The rings' lead falls from 63 ps a loop per millivolt at slow_cold to 4 ps at fast_hot, so a timing mismatch between the rings is referred to the input very differently at each corner, and near balance at fast_hot the two rings pull into lock. doc/failures.rst records the three designs tried against the drift and the lock. One bisection deck of that run (slow_cold, sample 5) stopped at lockstep ring edges and ran through 1 uV higher.
 
 The noise estimate adds the input pair's noise over the bandwidth of one loop (or NMAX loops) to each ring's timing jitter per loop, referred to the input through the measured lead. Both figures miss their budget at typ and fast_hot, and the miss at fast_hot comes from the same small lead.
 
@@ -61,24 +59,23 @@ The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.7
 
 ### CI time
 
-The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time, summed over a bench's decks, or the time of its run folder):
+The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise and flow the time of their run folders):
 
 | Bench | Runs | Minutes |
 |---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of eight | 181 |
-| static | 3 corners, a search and one 16.4 us transient each | 144 |
-| power | 1, 4.6 us with the synthesised logic on transistors | 35 |
-| convert | 1, 16.4 us | 43 |
-| comparator | 3 corners, 3.4 us each | 17 |
-| noise | 3 corners | 7.6 |
+| offset | 36 samples, each a search of six or seven decks and a bisection of seven (471 decks) | 161 |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 117 |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 |
+| power | 1, 4.6 us with the synthesised logic on transistors | 34 |
+| convert | 1, 16.4 us | 34 |
+| comparator | 3 corners, 3.4 us each | 15 |
+| noise | 3 corners | 8 |
+| flow, logic | 1 each | 1.5 |
 | cdac_char, switch_tau, trim_step | 9 | under 1 |
-| planted circuit fault, comparator | 3 corners | 3.8 (wall) |
-| vco_comparator.toml: DRC, LVS, extraction | one thread | 5.3 |
-| vco_comparator.toml: comparator on the extracted core | 3 corners, two threads | 9.1 |
+| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 8.5 (wall) |
+| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault, two threads | about 15 (wall) |
 
-The whole run took 85 minutes by the clock of its log (76 minutes as CI timed it), against the 60 minutes asked and the 30 aimed at, and it is listed as ci_time in signoff/pending. The power bench starts only once every offset sample has started, about 46 minutes into the run, and then ends it, because the benches are taken in the order of the rows.
-
-Since that run, the offset bisection starts from +-1.6 mV and takes seven decks in place of eight, and the 14-transistor dac_switch made the whole-converter transient at typ 23 % faster (1943 s against 2512 s for convert, one core each on a shared machine). Added since are the model bench (24 runs of about 2 CPU-minutes, which also come before power in the order of the rows), the model run inside each static run (about 2 CPU-minutes), the logic bench (seconds), the flow (about 1.5 minutes) and two planted faults (the logic fault reruns the logic bench, the array fault runs the model on two samples at typ, about 3 minutes on two threads). A simulation of the queue on 8 cores puts the next whole run near 80 minutes, so ci_time stays open.
+The whole run took 89 minutes (80 of them for the rows of echelon_eye.toml), against the 60 minutes asked and the 30 aimed at, and it is listed as ci_time in signoff/pending. The benches are taken in the order of the rows, so the power transient starts only once every offset sample and every model run has started, 47 minutes into the run, and then ends it. Against the run at 0f5455d (76 minutes), the bisection from +-1.6 mV saved one deck a sample and the 14-transistor dac_switch cut convert from 43 to 34 minutes and static from 144 to 117, while the model bench and the model inside static added about 53 CPU-minutes ahead of power.
 
 ## Comparator core layout
 
@@ -163,19 +160,19 @@ echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog 
 
 The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
 
-The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings, so near balance at fast_hot, where the rings on transistors pull into lock (doc/failures.rst), its lead keeps growing with the loop count where theirs does not. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
-Runs of `signoff sim signoff/echelon_eye.toml model --samples 8` at each corner, on the tree before the 14-transistor dac_switch (the arrays' capacitances do not depend on the switch), gave:
+The CI run at c3f8c45 (see Results) gave, over 8 samples at each corner:
 
 | Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops |
 |---|---|---|---|---|
-| typ | 59.30 to 60.77 | 0.25 to 0.49 | 0.25 to 0.44 | 4.3 to 15.5 |
+| typ | 59.31 to 60.73 | 0.25 to 0.49 | 0.25 to 0.44 | 4.3 to 15.5 |
 | slow_cold | 60.00 to 60.99 | 0.19 to 0.40 | 0.19 to 0.38 | 3.2 to 8.7 |
 | fast_hot | 56.99 to 59.45 | 0.33 to 0.63 | 0.38 to 0.56 | 5.8 to 21.7 |
 
 ### Model against transistors
 
-`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops.
+`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on 24 December, on the nominal model run of the tree just before the 14-transistor dac_switch, which the comparator does not include.
 
 | Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
 |---|---|---|---|---|---|---|

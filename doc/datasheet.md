@@ -78,34 +78,34 @@ The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The 
 
 ## Performance
 
-The figures below come from the runs named in the last column, made on 23 and 24 December 2026. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C). The CI run at 0f5455d had the 22-transistor dac_switch, which the 14-transistor switch has since replaced with the same figures on the runs that were repeated (convert at typ, the tracking time constant and the array's binary error), and its offset samples drew other mismatch than the present tree does.
+The figures below come from one CI run in a clean clone at commit c3f8c45 on 24 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
-| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 0 LSB (every corner) | CI at 0f5455d; static at typ on 32525ff; duty runs at slow_cold | transistors, extracted core |
-| Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | convert, 14-transistor switch | transistors, extracted core |
-| Comparator decision incl. forced, +-0.78 mV | 120 ns | 32.7 ns | 56.0 ns (slow_cold) | CI at 0f5455d | transistors, extracted core |
-| Comparator wrong or late decisions | 0 | 0 | 0 | CI at 0f5455d | transistors, extracted core |
-| Offset before trim | +-40 mV | within +-10 mV | -10.0 to +8.6 mV | CI at 0f5455d | transistors, extracted core |
-| Offset after trim | 1 mV | 0.69 mV | 1.25 mV (fast_hot, 4 of 12 over), open | CI at 0f5455d | transistors, extracted core |
-| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 59.30 to 60.77 dB | 56.99 dB (fast_hot) | model, 8 samples a corner | model |
-| INL | +-1 LSB | 0.49 LSB | 0.63 LSB (fast_hot) | model, 8 samples a corner | model |
-| DNL | | 0.44 LSB | 0.56 LSB (fast_hot) | model, 8 samples a corner | model |
-| Power at 500 kS/s | 150 uW | 45.5 uW | | CI at 0f5455d | transistors, synthesised logic |
-| Model against transistors, 8 levels | +-1 LSB | 0 LSB noiseless (1 LSB with the noise estimate) | | static at typ on 32525ff with the model added; the noiseless figure reran the model on that run's parameters | model and transistors |
-| Logic bench failures | 0 | 0 of 104 checks | | logic | RTL and model |
-| Unknown outputs after reset | 0 | 0 | | logic | RTL |
-| Setup slack, slow and fast, 5 % derate | at least 0 | | 0.867 ns | flow | routed logic |
-| Hold slack, slow and fast, 5 % derate | at least 0 | | 0.123 ns | flow | routed logic |
-| Detailed-route violations | 0 | 0 | | flow | routed logic |
-| SNDR, stretch | at least 59 dB | 59.30 dB | 56.99 dB (fast_hot, 6 of 8 under) | model | model |
-| Mean loops a conversion, stretch | at most 3 | 4.3 to 15.5 | 21.7 (fast_hot) | model | model |
+| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 0 LSB (every corner, and at 45 % and 55 % duty at slow_cold) | CI; duty runs on 9a2f64f | transistors, extracted core |
+| Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | CI | transistors, extracted core |
+| Comparator decision incl. forced, +-0.78 mV | 120 ns | 32.7 ns | 56.0 ns (slow_cold) | CI | transistors, extracted core |
+| Comparator wrong or late decisions | 0 | 0 | 0 | CI | transistors, extracted core |
+| Offset before trim | +-40 mV | -10.0 to +21.9 mV | -10.0 to +21.9 mV | CI | transistors, extracted core |
+| Offset after trim | 1 mV | 0.7 mV | 1.7 mV (fast_hot, 3 of 12 over; slow_cold 2 of 12 over), open | CI | transistors, extracted core |
+| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 59.31 dB | 56.99 dB (fast_hot) | CI | model |
+| INL | +-1 LSB | 0.49 LSB | 0.63 LSB (fast_hot) | CI | model |
+| DNL | | 0.44 LSB | 0.56 LSB (fast_hot) | CI | model |
+| Power at 500 kS/s | 150 uW | 46.4 uW | | CI | transistors, synthesised logic |
+| Model against transistors, 8 levels | +-1 LSB | 0 LSB | 0 LSB (every corner) | CI, model without its noise estimate | model and transistors |
+| Logic bench failures | 0 | 0 of 104 checks | | CI | RTL and model |
+| Unknown outputs after reset | 0 | 0 | | CI | RTL |
+| Setup slack, slow and fast, 5 % derate | at least 0 | | 0.867 ns | CI | routed logic |
+| Hold slack, slow and fast, 5 % derate | at least 0 | | 0.123 ns | CI | routed logic |
+| Detailed-route violations | 0 | 0 | | CI | routed logic |
+| SNDR, stretch | at least 59 dB | 59.31 dB | 56.99 dB (fast_hot, 6 of 8 under) | CI | model |
+| Mean loops a conversion, stretch | at most 3 | 4.3 to 15.5 | 21.7 (fast_hot) | CI | model |
 
-The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.31, 0.57 and 1.37 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.13, 0.22 and 0.50 mV, against budgets of 0.5 and 0.2 mV (CI at 0f5455d, extracted core). The offset after trim and the noise miss their limits at fast_hot because the rings' lead per loop and millivolt is small there and the two rings pull into lock near balance.
+The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.31, 0.57 and 1.37 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.13, 0.22 and 0.50 mV, against budgets of 0.5 and 0.2 mV (CI, extracted core). The offset after trim and the noise miss their limits at fast_hot because the rings' lead per loop and millivolt is small there and the two rings pull into lock near balance.
 
 ## Curves
 
-The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1 of the 8-sample run), the offset rows of the CI run at 0f5455d and `make comparator-table`.
+The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at c3f8c45, and from `make comparator-table`.
 
 ![model spectrum](plots/model_spectrum.png)
 
