@@ -211,7 +211,7 @@ Each block's shortest bench was run once outside CI (`make crossings`) at four c
 
 ## Use
 
-The tools come with the machine image: ngspice 45, xschem, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which runs the benches at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Every item that is not met or not built yet stands in `signoff/pending`, so a run of this tree is meant to end `SIGNOFF OPEN`, which is not a sign-off.
+The tools come with the machine image: ngspice 45, xschem, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which runs the benches at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Every item that is not met or not built yet stands in `signoff/pending`, so a run of this tree is meant to end `SIGNOFF OPEN`, which is not a sign-off.
 
 Convert the eight DC levels at the typical corner on transistors, printing each level's code and its error against the ideal code:
 
