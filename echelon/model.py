@@ -301,7 +301,7 @@ def comparator(run, folder, dead_zone_ns):
     folder = Path(folder)
     vdd = float(run["SIGNOFF_VDD"])
     level = vdd / 2
-    _, stages = core_stages(run)
+    _, _, stages = core_stages(run)
     nodes = {ring: (f"v(xcore.{stage.input})", f"v(xcore.{stage.output})") for ring, stage in stages.items()}
     saved = ["v(pt)", "v(nt)", "v(loop)", "v(done)", "v(dec)", "v(force)"]
     saved += [node for pair in nodes.values() for node in pair]
@@ -322,7 +322,7 @@ def comparator(run, folder, dead_zone_ns):
     ngspice.run(rig_deck(run, folder, "echelon-eye model, comparator", runs, saved), folder, "comparator", minutes=20)
     waves = [plus_waves, read_waves(folder / "free_minus.txt")]
     plus, minus = (free_rings(wave, level) for wave in waves)
-    delays = stage_delays(read_waves(folder / "free_plus.txt"), nodes, level, plus["edges"]["pt"][STEADY_FROM])
+    delays = stage_delays(plus_waves, nodes, level, plus["edges"]["pt"][STEADY_FROM])
 
     lead, offset_mv = linear_fit(plus["gain"], minus["gain"], FREE_MV, "a loop")
     first_lead, first_offset_mv = linear_fit(plus["first"], minus["first"], FREE_MV, "at the first edge")
@@ -419,35 +419,17 @@ def trim_step(run, folder):
 
 
 def core_stages(run):
-    """The input pair and one stage of each ring, found as the noise bench finds them."""
-    devices = noise.core_devices(Path(run["SIGNOFF_NETLIST"]).read_text())
-    pair = noise.pair_devices(devices)
-    rails = (pair[0][0].drain, pair[1][0].drain)
-    return pair, {"p": noise.ring_stage(devices, rails[0]), "n": noise.ring_stage(devices, rails[1])}
+    """The input pair, its drain rails and one stage of each ring, found as the noise bench finds them."""
+    return noise.core_stages(Path(run["SIGNOFF_NETLIST"]).read_text())
 
 
 def comparator_noise(run, folder, loop_ns, lead_ns_per_mv, delays):
-    """Input-referred noise of one loop, the estimate of the noise bench from .noise.
-
-    The pair's noise over 1/(2 T_loop) and each ring's jitter over a loop are
-    combined as that bench does, with the stage delays of the free rings.
-    """
-    pair, stages = core_stages(run)
-    vdd = float(run["SIGNOFF_VDD"])
-    found, (frequency, density) = noise.pair_noise(run, folder, pair)
-    loop = loop_ns * 1e-9
-    one_loop_hz = 1 / (2 * loop)
-    pair_one = math.sqrt(noise.band_power(frequency, density, noise.LOW_HZ, one_loop_hz)) * 1e3
-    jitter = []
-    for ring, rail_v in (("p", found["dp_op_v"]), ("n", found["dn_op_v"])):
-        edge, up, down = noise.edge_noise(run, folder, ring, stages[ring], rail_v, vdd / 2)
-        rise, fall = delays[ring]
-        parts = []
-        for spectrum, current, delay in ((up, edge["up_current"], rise), (down, edge["down_current"], fall)):
-            parts.append((noise.mean_density_squared(*spectrum, 1 / (2 * loop), 1 / (2 * delay)), current))
-        jitter.append(noise.loop_jitter_s(loop, rise, fall, *parts))
-    jitter_one = noise.input_referred_mv(noise.combined(*jitter), lead_ns_per_mv * 1e-9)
-    return {"noise_mv": noise.combined(pair_one, jitter_one), "pair_noise_mv": pair_one, "jitter_noise_mv": jitter_one}
+    """Input-referred noise of one loop, the noise bench's estimate from .noise with the free rings' stage delays."""
+    pair, _, stages = core_stages(run)
+    estimate = noise.loop_estimate(run, folder, pair, stages, delays, loop_ns * 1e-9, lead_ns_per_mv * 1e-9,
+                                   float(run["SIGNOFF_VDD"]) / 2)
+    return {"noise_mv": estimate["one_loop_mv"], "pair_noise_mv": estimate["pair_one_loop_mv"],
+            "jitter_noise_mv": estimate["jitter_one_loop_mv"]}
 
 
 # the whole characterisation

@@ -7,7 +7,6 @@ error has variance S t / 2, so the time error is sqrt(S t / 2) / I.
 """
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
@@ -363,32 +362,25 @@ def ring_transient(run, folder, stages, rails, switch_v):
     return times, delays, found["dp_running_v"]
 
 
-def main():
-    run = bench.environment()
-    folder = Path(run["SIGNOFF_DIR"])
-    vdd = float(run["SIGNOFF_VDD"])
-    if not os.environ.get("SIGNOFF_TEMP"):
-        raise bench.BenchError("not run by signoff: SIGNOFF_TEMP unset")
-    thermal = 4 * BOLTZMANN * (float(os.environ["SIGNOFF_TEMP"]) + 273.15)
-    switch_v = vdd / 2
-
-    devices = core_devices(Path(run["SIGNOFF_NETLIST"]).read_text())
+def core_stages(netlist):
+    """The input pair, its two drain rails and one stage of each ring, from the core's netlist."""
+    devices = core_devices(netlist)
     pair = pair_devices(devices)
     rails = (pair[0][0].drain, pair[1][0].drain)
-    stages = {"p": ring_stage(devices, rails[0]), "n": ring_stage(devices, rails[1])}
+    return pair, rails, {"p": ring_stage(devices, rails[0]), "n": ring_stage(devices, rails[1])}
 
-    # loop time, lead and stage delays from the transient
-    times, delays, dp_running = ring_transient(run, folder, stages, rails, switch_v)
-    loop, lead = lead_per_loop(times["plus"], times["minus"], TEST_INPUT_MV)
-    print(f"loop_ns = {loop * 1e9:.4f}")
-    print(f"lead_ns_per_mv = {lead * 1e9:.5f}")
-    first = (times["plus"]["nt"][0] - times["plus"]["pt"][0]) - (times["minus"]["nt"][0] - times["minus"]["pt"][0])
-    print(f"first_lead_ns_per_mv = {first / (2 * TEST_INPUT_MV) * 1e9:.5f}")
+
+def loop_estimate(run, folder, pair, stages, delays, loop, lead, switch_v):
+    """The pair's noise and each ring's jitter over one loop and over NMAX loops, referred to the input.
+
+    loop and lead are in s and s/mV, delays the rise and fall delay of each
+    ring's stage in s. A device that makes less noise in .noise than its gm
+    allows raises, since .noise would then read low.
+    """
+    thermal = 4 * BOLTZMANN * (float(run["SIGNOFF_TEMP"]) + 273.15)
 
     # the pair over one loop and over NMAX loops
     found, (frequency, density) = pair_noise(run, folder, pair)
-    print(f"dp_op_v = {found['dp_op_v']:.4f}")
-    print(f"dp_running_v = {dp_running:.4f}")
     one_loop_hz = 1 / (2 * loop)
     # a channel noise factor of 1/2 lies below any transistor's, so a density
     # under that floor means the devices are silent in .noise
@@ -397,7 +389,6 @@ def main():
     if not white >= floor:
         raise NoiseError(f"the input pair makes too little noise in .noise: {math.sqrt(white) * 1e9:.3g} nV/rtHz "
                          f"at {one_loop_hz:.3g} Hz, below the {math.sqrt(floor) * 1e9:.3g} nV/rtHz of its gm")
-    print(f"pair_density_nv = {math.sqrt(white) * 1e9:.3f}")
     pair_one = math.sqrt(band_power(frequency, density, LOW_HZ, one_loop_hz)) * 1e3
     pair_nmax = math.sqrt(band_power(frequency, density, LOW_HZ, one_loop_hz / NMAX)) * 1e3
 
@@ -415,18 +406,42 @@ def main():
                                  f"{psd:.3g} A^2/Hz against {thermal / 2 * gm:.3g} from its gm")
             parts.append((psd, current))
         ring_jitter[ring] = loop_jitter_s(loop, rise, fall, *parts)
-        print(f"ring_{ring}_rise_ns = {rise * 1e9:.4f}")
-        print(f"ring_{ring}_fall_ns = {fall * 1e9:.4f}")
-        print(f"ring_{ring}_jitter_ps = {ring_jitter[ring] * 1e12:.4f}")
 
     jitter_one = input_referred_mv(combined(*ring_jitter.values()), lead)
     jitter_nmax = jitter_one / math.sqrt(NMAX)
-    print(f"pair_one_loop_mv = {pair_one:.4f}")
-    print(f"pair_nmax_mv = {pair_nmax:.4f}")
-    print(f"jitter_one_loop_mv = {jitter_one:.4f}")
-    print(f"jitter_nmax_mv = {jitter_nmax:.4f}")
-    print(f"one_loop_mv = {combined(pair_one, jitter_one):.4f}")
-    print(f"nmax_mv = {combined(pair_nmax, jitter_nmax):.4f}")
+    return {"found": found, "pair_density_nv": math.sqrt(white) * 1e9, "ring_jitter": ring_jitter,
+            "pair_one_loop_mv": pair_one, "pair_nmax_mv": pair_nmax,
+            "jitter_one_loop_mv": jitter_one, "jitter_nmax_mv": jitter_nmax,
+            "one_loop_mv": combined(pair_one, jitter_one), "nmax_mv": combined(pair_nmax, jitter_nmax)}
+
+
+def main():
+    run = bench.environment()
+    folder = Path(run["SIGNOFF_DIR"])
+    vdd = float(run["SIGNOFF_VDD"])
+    switch_v = vdd / 2
+    pair, rails, stages = core_stages(Path(run["SIGNOFF_NETLIST"]).read_text())
+
+    # loop time, lead and stage delays from the transient
+    times, delays, dp_running = ring_transient(run, folder, stages, rails, switch_v)
+    loop, lead = lead_per_loop(times["plus"], times["minus"], TEST_INPUT_MV)
+    print(f"loop_ns = {loop * 1e9:.4f}")
+    print(f"lead_ns_per_mv = {lead * 1e9:.5f}")
+    first = (times["plus"]["nt"][0] - times["plus"]["pt"][0]) - (times["minus"]["nt"][0] - times["minus"]["pt"][0])
+    print(f"first_lead_ns_per_mv = {first / (2 * TEST_INPUT_MV) * 1e9:.5f}")
+
+    estimate = loop_estimate(run, folder, pair, stages, delays, loop, lead, switch_v)
+    print(f"dp_op_v = {estimate['found']['dp_op_v']:.4f}")
+    print(f"dp_running_v = {dp_running:.4f}")
+    print(f"pair_density_nv = {estimate['pair_density_nv']:.3f}")
+    for ring, jitter in estimate["ring_jitter"].items():
+        rise, fall = delays[ring]
+        print(f"ring_{ring}_rise_ns = {rise * 1e9:.4f}")
+        print(f"ring_{ring}_fall_ns = {fall * 1e9:.4f}")
+        print(f"ring_{ring}_jitter_ps = {jitter * 1e12:.4f}")
+    for name in ("pair_one_loop_mv", "pair_nmax_mv", "jitter_one_loop_mv", "jitter_nmax_mv", "one_loop_mv",
+                 "nmax_mv"):
+        print(f"{name} = {estimate[name]:.4f}")
     return 0
 
 
