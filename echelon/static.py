@@ -12,11 +12,10 @@ import re
 import sys
 from pathlib import Path
 
-from echelon import bench, frontend, model, ngspice
+from echelon import bench, frontend, measure, model, ngspice, noise
 
 TEMPLATE = bench.ROOT / "bench" / "convert.sp"
 LEVELS = 8
-LSB_V = 1.6 / 1024
 
 
 def level_codes(template=TEMPLATE):
@@ -47,7 +46,7 @@ def main():
 
     # the model on the same levels, with this corner's blocks and the same code,
     # and without comparator noise, because the transistor transient has none
-    inputs = [(level + 0.5 - 512) * LSB_V for level in level_codes()]
+    inputs = [(level + 0.5 - model.CODES // 2) * model.LSB_V for level in level_codes()]
     model_codes = model.convert_levels(run, folder, code, inputs, noise=False)
     for k, value in enumerate(model_codes, 1):
         print(f"model_code{k} = {value}")
@@ -59,7 +58,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, ngspice.SimulationError, model.ModelError, model.measure.MeasureError,
-            model.noise.NoiseError) as error:
+    except (bench.BenchError, ngspice.SimulationError, model.ModelError, measure.MeasureError,
+            noise.NoiseError) as error:
         print(f"static: {error}", file=sys.stderr)
         sys.exit(1)
