@@ -234,3 +234,23 @@ Rings pulled into lock near balance
    bias and tail pulls them together, which is one cause of the small lead
    a loop at fast_hot (see the offset drift above), and a forced decision
    there is taken on the locked phase. The coupling is not removed yet.
+
+Model bench stopped on a slow sample
+   In the first 8-sample model run at slow_cold one sample stopped with
+   'the free rings gave fewer than 9 edges': its rings needed more than the
+   75 ns of the free run for NMAX + 1 edges. The free run at +2 mV now runs
+   once more, half as long again, when it has too few edges, and the run at
+   -2 mV stops a quarter past that run's edge NMAX + 1.
+
+Dead-zone trials too short
+   Trials of 9 ns for the dead-zone search gave a detector that fired at some
+   leads and not at larger ones at slow_cold, because a trial ended before the
+   slow detector flop had resolved. The trials are 12 ns again, and a
+   non-monotonic result fails the bench.
+
+Planted array fault ran the trim off its range
+   The first planted fault for the model built bit 8 from 128 units. That
+   also unbalances the first trial by 128 LSB, so the model's trim search ran
+   off its range and the bench printed no INL or SNDR at all. The fault now
+   swaps the plates of bits 7 and 8, which keeps the total, and the model's
+   own check reports 16 dB SNDR and 128 LSB INL.
