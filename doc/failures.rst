@@ -244,9 +244,8 @@ Model bench stopped on a slow sample
 
 Dead-zone trials too short
    Trials of 9 ns for the dead-zone search gave a detector that fired at some
-   leads and not at larger ones at slow_cold, because a trial ended before the
-   slow detector flop had resolved. The trials are 12 ns again, and a
-   non-monotonic result fails the bench.
+   leads and not at larger ones at slow_cold. The cause was not traced. The
+   trials are 12 ns again, and a non-monotonic result fails the bench.
 
 Planted array fault ran the trim off its range
    The first planted fault for the model built bit 8 from 128 units. That
