@@ -8,23 +8,10 @@ parameters from this corner's blocks and converts the same levels with the
 same code, noiseless as the transistor transient is.
 """
 
-import re
 import sys
 from pathlib import Path
 
-from echelon import bench, frontend, measure, model, ngspice, noise
-
-TEMPLATE = bench.ROOT / "bench" / "convert.sp"
-LEVELS = 8
-
-
-def level_codes(template=TEMPLATE):
-    """The codes whose centres the template converts, from its .param c1=... line."""
-    found = dict(re.findall(r"\bc(\d)=(\d+)\b", "\n".join(re.findall(r"(?m)^\.param .*$", template.read_text()))))
-    codes = [int(found[str(k)]) for k in range(1, LEVELS + 1) if str(k) in found]
-    if len(codes) != LEVELS:
-        raise bench.BenchError(f"{template} names {len(codes)} of the {LEVELS} level codes")
-    return codes
+from echelon import bench, convert, frontend, measure, model, ngspice, noise
 
 
 def main():
@@ -34,23 +21,19 @@ def main():
     if code is None:
         return 1
 
-    text = bench.deck(TEMPLATE, folder, run, f"echelon-eye static levels, trim code {code}",
-                      params={"trim_code": code})
-    wanted = [f"code{k}" for k in range(1, LEVELS + 1)] + [f"error{k}" for k in range(1, LEVELS + 1)]
-    found = ngspice.run(text, folder, "levels", wanted=wanted + ["max_error_lsb", "late_levels"], minutes=90)
-    for k in range(1, LEVELS + 1):
-        print(f"code{k} = {found[f'code{k}']:.0f}")
-        print(f"error{k} = {found[f'error{k}']:.0f}")
-    print(f"max_error_lsb = {found['max_error_lsb']:.0f}")
-    print(f"late_levels = {found['late_levels']:.0f}")
+    # one deck from reset through all eight levels, because a deck of levels 5
+    # to 8 from reset stopped at slow_cold with a timestep too small
+    levels = convert.convert(run, folder, code, f"echelon-eye static levels, trim code {code}",
+                             per_deck=convert.LEVELS)
+    convert.report(convert.level_codes(), levels)
 
     # the model on the same levels, with this corner's blocks and the same code,
     # and without comparator noise, because the transistor transient has none
-    inputs = [(level + 0.5 - model.CODES // 2) * model.LSB_V for level in level_codes()]
+    inputs = [(level + 0.5 - model.CODES // 2) * model.LSB_V for level in convert.level_codes()]
     model_codes = model.convert_levels(run, folder, code, inputs, noise=False)
     for k, value in enumerate(model_codes, 1):
         print(f"model_code{k} = {value}")
-    difference = max(abs(value - found[f"code{k}"]) for k, value in enumerate(model_codes, 1))
+    difference = max(abs(value - converted) for value, (converted, _) in zip(model_codes, levels))
     print(f"model_code_diff_lsb = {difference:.0f}")
     return 0
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from echelon import bench, frontend, ngspice, offset, static
+from echelon import bench, convert, frontend, ngspice, offset
 
 HEADER = """* run at ss, 1.08 V, -40 C
 .lib /kit/cornerMOSlv.lib mos_ss_mismatch
@@ -111,7 +111,7 @@ def test_falling_decisions_fail():
 def test_a_lockstep_stop_is_run_again_once_nudged(monkeypatch, capsys):
     calls = []
 
-    def stops_first(run, folder, name, inputs_v, trim_code, trim_search):
+    def stops_first(run, folder, name, inputs_v, trim_code, trim_search, reltol=None):
         calls.append((name, list(inputs_v)))
         if len(calls) == 1:
             raise ngspice.SimulationError(f"{name}.sp: doAnalyses: TRAN:  Timestep too small; time = 2.3e-07")
@@ -126,7 +126,7 @@ def test_a_lockstep_stop_is_run_again_once_nudged(monkeypatch, capsys):
 def test_a_stop_on_every_nudge_or_another_error_fails(monkeypatch):
     names = []
 
-    def always(run, folder, name, inputs_v, trim_code, trim_search):
+    def always(run, folder, name, inputs_v, trim_code, trim_search, reltol=None):
         names.append(name)
         raise ngspice.SimulationError("Timestep too small")
 
@@ -135,7 +135,7 @@ def test_a_stop_on_every_nudge_or_another_error_fails(monkeypatch):
         frontend.decide({}, "folder", "after_1", [0.0], 29, False)
     assert names == ["after_1"] + [f"after_1_nudged{k}" for k in range(1, len(frontend.NUDGES_V) + 1)]
 
-    def other(run, folder, name, inputs_v, trim_code, trim_search):
+    def other(run, folder, name, inputs_v, trim_code, trim_search, reltol=None):
         raise ngspice.SimulationError("measure dec1 failed")
 
     monkeypatch.setattr(frontend, "decide_once", other)
@@ -161,8 +161,8 @@ def test_deck_takes_the_run_duty_and_keeps_explicit_params(tmp_path, monkeypatch
 
 
 def test_static_levels_come_from_the_convert_deck(tmp_path):
-    assert static.level_codes() == [4, 150, 300, 450, 575, 700, 870, 1019]
+    assert convert.level_codes() == [4, 150, 300, 450, 575, 700, 870, 1019]
     deck = tmp_path / "convert.sp"
     deck.write_text("title\n.param c1=4 c2=150 c3=300 c4=450 c5=575 c6=700 c7=870\n")
     with pytest.raises(bench.BenchError):
-        static.level_codes(deck)
+        convert.level_codes(deck)

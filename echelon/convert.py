@@ -1,0 +1,107 @@
+"""Convert bench: the whole converter on transistors at TRIM 32, its DC levels in decks of four.
+
+Each deck starts from reset, so no transient runs longer than four
+conversions, and the decks run side by side.
+"""
+
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from echelon import bench, ngspice
+
+TEMPLATE = bench.ROOT / "bench" / "convert.sp"
+LEVELS = 8
+PER_DECK = 4
+BITS = 10
+# RST_N rises at 0.2 us and every conversion takes 2 us; the last READY of a
+# deck falls about 0.1 us before its end
+START_US = 0.4
+CONVERSION_US = 2.0
+DECK_MINUTES_A_LEVEL = 12
+
+
+def level_codes(template=TEMPLATE):
+    """The codes whose centres the template converts, from its .param c1=... line."""
+    found = dict(re.findall(r"\bc(\d)=(\d+)\b", "\n".join(re.findall(r"(?m)^\.param .*$", template.read_text()))))
+    codes = [int(found[str(k)]) for k in range(1, LEVELS + 1) if str(k) in found]
+    if len(codes) != LEVELS:
+        raise bench.BenchError(f"{template} names {len(codes)} of the {LEVELS} level codes")
+    return codes
+
+
+def level_measures(conversion):
+    """Each output bit and LATE as READY falls at the end of a conversion."""
+    at = f"when v(ready)={{0.5*vdd}} fall={conversion}"
+    return ([f".meas tran bit{bit}_{conversion} find v(dout{bit}) {at}" for bit in range(BITS - 1, -1, -1)]
+            + [f".meas tran late_{conversion} find v(late) {at}"])
+
+
+def read_level(found, conversion, vdd):
+    """The code and LATE of one conversion from the measured output levels, each read against VDD/2."""
+    names = [f"bit{bit}_{conversion}" for bit in range(BITS)] + [f"late_{conversion}"]
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise bench.BenchError(f"no level measured for {', '.join(missing)}")
+    code = sum(1 << bit for bit in range(BITS) if found[f"bit{bit}_{conversion}"] > 0.5 * vdd)
+    return code, found[f"late_{conversion}"] > 0.5 * vdd
+
+
+def level_deck(run, folder, title, codes, trim_code):
+    """One deck converting the given levels from reset, ending just after their last READY."""
+    params = {"trim_code": trim_code} | {f"c{k}": code for k, code in enumerate(codes, 1)}
+    text = bench.deck(TEMPLATE, folder, run, title, params)
+    stop = START_US + CONVERSION_US * len(codes)
+    text = bench.substitute(text, r"^\.tran\s.*$", f".tran 1n {stop:g}u 0 5n", "the transient")
+    measures = [line for conversion in range(1, len(codes) + 1) for line in level_measures(conversion)]
+    return text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
+
+
+def convert(run, folder, trim_code, title="echelon-eye levels", per_deck=PER_DECK):
+    """Codes and LATE of every level of the template at a trim code, as (code, late) pairs in level order."""
+    codes = level_codes()
+    vdd = float(run["SIGNOFF_VDD"])
+
+    # decks are written here, one after another, because each links the same
+    # compiled logic into the run folder
+    jobs = []
+    for start in range(0, len(codes), per_deck):
+        group = codes[start:start + per_deck]
+        span = f"{start + 1}_to_{start + len(group)}"
+        text = level_deck(run, folder, f"{title}, levels {span.replace('_', ' ')}", group, trim_code)
+        wanted = [f"bit{bit}_{k}" for k in range(1, len(group) + 1) for bit in range(BITS)]
+        jobs.append((f"levels_{span}", text, wanted, len(group)))
+
+    def simulate(job):
+        name, text, wanted, count = job
+        found = ngspice.run(text, folder, name, wanted=wanted, minutes=DECK_MINUTES_A_LEVEL * count)
+        return [read_level(found, k, vdd) for k in range(1, count + 1)]
+
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(simulate, jobs))
+    return [level for group in results for level in group]
+
+
+def report(codes, levels):
+    """Prints each code and its error, the worst error and the count of levels ending with LATE."""
+    for k, ((code, _), level) in enumerate(zip(levels, codes), 1):
+        print(f"code{k} = {code}")
+        print(f"error{k} = {code - level}")
+    print(f"max_error_lsb = {max(abs(code - level) for (code, _), level in zip(levels, codes))}")
+    print(f"late_levels = {sum(late for _, late in levels)}")
+
+
+def main():
+    run = bench.environment()
+    folder = Path(run["SIGNOFF_DIR"])
+    report(level_codes(), convert(run, folder, 32))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (bench.BenchError, ngspice.SimulationError) as error:
+        print(f"convert: {error}", file=sys.stderr)
+        sys.exit(1)
