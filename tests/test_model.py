@@ -165,7 +165,9 @@ def test_model_stops_on_a_bad_file(compiled, tmp_path):
     missing = dict(model.read_params(NOMINAL))
     del missing["dead_zone_ns"]
     model.write_params(tmp_path / "missing.params", missing, "dead zone left out")
-    for params, message in ((CASES / "garbled.params", "garbled.params:3: not a name and a number"),
+    (tmp_path / "twice.params").write_text(NOMINAL.read_text() + "loop_ns 3.1\n")
+    for params, message in ((tmp_path / "twice.params", r"twice.params:\d+: loop_ns given twice"),
+                            (CASES / "garbled.params", "garbled.params:3: not a name and a number"),
                             (CASES / "unknown.params", "unknown parameter c_top_fF"),
                             (tmp_path / "missing.params", "no dead_zone_ns in the parameter file"),
                             (tmp_path / "none.params", "cannot open the parameter file"),
@@ -272,3 +274,53 @@ def test_stage_delays_rise_and_fall():
     assert delays["p"][1] == pytest.approx(0.2e-9, abs=1e-13)
     with pytest.raises(model.ModelError, match="no full stage cycle"):
         model.stage_delays(waves, {"p": ("in", "out")}, 0.5, 12.0)
+
+
+SAMPLER_BENCH = """`timescale 1ns / 1ps
+module sampler_bench;
+  real  vin = 0.0;
+  logic toprst = 1'b1;
+  real  held;
+  real  level;
+  int   levels;
+  sampler_model #(.SIDE("p")) dut (.vin(vin), .toprst(toprst), .held(held));
+  initial begin
+    levels = $fopen("levels.txt", "r");
+    #1;
+    while ($fscanf(levels, "%f", level) == 1) begin
+      $display("tau %.17g %.17g", level, dut.tau_at(level));
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_sampler_table_lookup_in_any_order(tmp_path):
+    # the lookup starts from the last segment, so levels come up, down and past both ends
+    table = [(0.2, 3.1), (0.45, 3.4), (0.6, 3.9), (0.8, 3.5), (1.0, 3.3)]
+    lines = [f"tau_points {len(table)}"]
+    for k, (level, tau) in enumerate(table):
+        lines += [f"tau_level{k}_v {level}", f"tau_p{k}_ns {tau}", f"tau_n{k}_ns {tau}"]
+    (tmp_path / "table.params").write_text("\n".join(lines) + "\n")
+    levels = [0.5, 0.95, 0.21, 0.2, 0.1, 0.8, 0.79, 0.45, 1.0, 1.2, 0.6, 0.3, 0.61]
+    (tmp_path / "levels.txt").write_text("".join(f"{level}\n" for level in levels))
+    (tmp_path / "sampler_bench.sv").write_text(SAMPLER_BENCH)
+    sources = [str(model.bench.ROOT / "rtl" / "model" / name) for name in ("model_params.sv", "sampler_model.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "sampler_bench", "-o", "bench.vvp", *sources, "sampler_bench.sv"],
+                   cwd=tmp_path, check=True)
+    done = subprocess.run(["vvp", "-n", "bench.vvp", f"+params={tmp_path / 'table.params'}"], cwd=tmp_path,
+                          capture_output=True, text=True, check=True)
+    found = [tuple(map(float, line.split()[1:])) for line in done.stdout.splitlines() if line.startswith("tau ")]
+    assert [level for level, _ in found] == levels
+
+    # the table's own linear search and interpolation, in the same order of operations
+    def expected(level):
+        if level <= table[0][0]:
+            return table[0][1]
+        for (low_v, low_tau), (high_v, high_tau) in zip(table, table[1:]):
+            if level <= high_v:
+                return low_tau + (high_tau - low_tau) * (level - low_v) / (high_v - low_v)
+        return table[-1][1]
+
+    assert [tau for _, tau in found] == [expected(level) for level in levels]

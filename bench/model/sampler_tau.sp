@@ -28,6 +28,13 @@ xtopn vdd 0 topn vcmc toprst top_switch
 xvcm vdd 0 vcmc on vcm_divider
 xtrim vdd 0 vrefp vrefn sample low low low low low low low topn topp trim_dac
 
+* only the nodes read below, since every ac plot would otherwise keep all of them
+.save v(topp) v(topn) v(xcdacp.botd) v(xcdacn.botd)
++ v(xcdacp.bot0) v(xcdacp.bot1) v(xcdacp.bot2) v(xcdacp.bot3) v(xcdacp.bot4)
++ v(xcdacp.bot5) v(xcdacp.bot6) v(xcdacp.bot7) v(xcdacp.bot8) v(xcdacp.bot9)
++ v(xcdacn.bot0) v(xcdacn.bot1) v(xcdacn.bot2) v(xcdacn.bot3) v(xcdacn.bot4)
++ v(xcdacn.bot5) v(xcdacn.bot6) v(xcdacn.bot7) v(xcdacn.bot8) v(xcdacn.bot9)
+
 .control
 let span = @vrefp[dc] - @vrefn[dc]
 let middle = @vrefp[dc] + @vrefn[dc]

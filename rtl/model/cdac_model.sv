@@ -17,6 +17,8 @@ module cdac_model #(
   real c_total;
   real vrefp_v;
   real vrefn_v;
+  real high_v;
+  real low_v;
 
   // units drawn at the kit's cap_cmim matching, each bit from its own nominal unit
   initial begin
@@ -28,6 +30,11 @@ module cdac_model #(
     vrefp_v = model_params::value("vrefp_v");
     vrefn_v = model_params::value("vrefn_v");
     c_top   = model_params::value("c_top_ff");
+
+    // bit high takes VREFP on the positive array and VREFN on the negative one
+    high_v  = NEGATIVE ? vrefn_v : vrefp_v;
+    low_v   = NEGATIVE ? vrefp_v : vrefn_v;
+
     if (sigma < 0.0 || c_top < 0.0) begin
       $fatal(1, "echelon_eye_model: unit_sigma and c_top_ff must not be negative");
     end
@@ -52,21 +59,21 @@ module cdac_model #(
     top  = 0.0;
   end
 
-  // bit high takes VREFP on the positive array and VREFN on the negative one
-  function automatic real bottom(input bit high);
-    return (high ^ NEGATIVE) ? vrefp_v : vrefn_v;
-  endfunction
-
   always @(held or sample or b) begin
-    real charge;
+    real high_step, low_step;
     if (sample) begin
       top = 0.0;
     end else begin
-      charge = c_dummy * (bottom(1'b0) - held);
-      for (int k = 0; k < 10; k++) begin
-        charge += c_bit[k] * (bottom(b[k]) - held);
-      end
-      top = charge / c_total;
+      // One expression in bit order, the same sum as a loop. Icarus reads a real
+      // variable through a slow path, and the loop over the bits cost more than
+      // the rest of the model.
+      high_step = high_v - held;
+      low_step  = low_v - held;
+      top = (c_dummy * low_step + c_bit[0] * (b[0] ? high_step : low_step) + c_bit[1] * (b[1] ? high_step : low_step) +
+             c_bit[2] * (b[2] ? high_step : low_step) + c_bit[3] * (b[3] ? high_step : low_step) +
+             c_bit[4] * (b[4] ? high_step : low_step) + c_bit[5] * (b[5] ? high_step : low_step) +
+             c_bit[6] * (b[6] ? high_step : low_step) + c_bit[7] * (b[7] ? high_step : low_step) +
+             c_bit[8] * (b[8] ? high_step : low_step) + c_bit[9] * (b[9] ? high_step : low_step)) / c_total;
     end
   end
 

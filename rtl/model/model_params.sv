@@ -8,7 +8,9 @@ package model_params;
 
   localparam int TAU_POINTS_MAX = 64;
 
-  bit checked = 0;
+  bit    loaded = 0;
+  string names[$];
+  real   values[$];
 
   localparam string NAMES = " seed vrefp_v vrefn_v unit_sigma c_bit0_ff c_bit1_ff c_bit2_ff c_bit3_ff c_bit4_ff c_bit5_ff c_bit6_ff c_bit7_ff c_bit8_ff c_bit9_ff c_dummy_ff c_top_ff tau_points trim_step_mv offset_mv first_offset_mv noise_mv loop_ns loop1_ns lead_ns_per_mv first_lead_ns_per_mv dead_zone_ns decide_ns force_ns ";
 
@@ -43,9 +45,9 @@ package model_params;
     return middle.atoi() < TAU_POINTS_MAX;
   endfunction
 
-  // every line of the file, checked before the first value is read; returns the count of lines
-  function automatic int check();
-    string path, line, name, extra, seen;
+  // every line of the file, checked and kept on the first read
+  function automatic void load();
+    string path, line, name, extra;
     real value;
     int fd, count, number;
     path = file_name();
@@ -53,7 +55,6 @@ package model_params;
     if (fd == 0) begin
       $fatal(1, "echelon_eye_model: cannot open the parameter file %s", path);
     end
-    seen = " ";
     number = 0;
     while (!$feof(fd)) begin
       line = "";
@@ -72,23 +73,35 @@ package model_params;
       if (!known(name)) begin
         $fatal(1, "echelon_eye_model: %s:%0d: unknown parameter %s", path, number, name);
       end
-      if (contains(seen, {" ", name, " "})) begin
+      if (find(name) >= 0) begin
         $fatal(1, "echelon_eye_model: %s:%0d: %s given twice", path, number, name);
       end
-      seen = {seen, name, " "};
+      names.push_back(name);
+      values.push_back(value);
     end
     $fclose(fd);
     if (number == 0) begin
       $fatal(1, "echelon_eye_model: the parameter file %s is empty", path);
     end
-    checked = 1;
-    return number;
+    loaded = 1;
   endfunction
 
+  function automatic int find(input string name);
+    foreach (names[k]) begin
+      if (names[k] == name) begin
+        return k;
+      end
+    end
+    return -1;
+  endfunction
+
+  // the first letter is compared alone, since a substring costs far more
   function automatic bit contains(input string text, input string word);
-    int start;
-    for (start = 0; start + word.len() <= text.len(); start++) begin
-      if (text.substr(start, start + word.len() - 1) == word) begin
+    int length, last;
+    length = word.len();
+    last   = text.len() - length;
+    for (int start = 0; start <= last; start++) begin
+      if (text[start] == word[0] && text.substr(start, start + length - 1) == word) begin
         return 1;
       end
     end
@@ -96,32 +109,15 @@ package model_params;
   endfunction
 
   function automatic real value(input string wanted);
-    string path, line, name, extra;
-    real found;
-    int fd, count;
-    if (!checked) begin
-      count = check();
+    int index;
+    if (!loaded) begin
+      load();
     end
-    path = file_name();
-    fd = $fopen(path, "r");
-    if (fd == 0) begin
-      $fatal(1, "echelon_eye_model: cannot open the parameter file %s", path);
+    index = find(wanted);
+    if (index < 0) begin
+      $fatal(1, "echelon_eye_model: no %s in the parameter file %s", wanted, file_name());
     end
-    while (!$feof(fd)) begin
-      line = "";
-      if ($fgets(line, fd) == 0) begin
-        break;
-      end
-      name = "";
-      count = $sscanf(line, "%s %f %s", name, found, extra);
-      if (count == 2 && name == wanted) begin
-        $fclose(fd);
-        return found;
-      end
-    end
-    $fclose(fd);
-    $fatal(1, "echelon_eye_model: no %s in the parameter file %s", wanted, path);
-    return 0.0;
+    return values[index];
   endfunction
 
 endpackage

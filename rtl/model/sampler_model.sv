@@ -15,6 +15,8 @@ module sampler_model #(
   real tracked = 0.0;
   real input_v = 0.0;
   real last_ns = 0.0;
+  real now_ns;
+  int  segment = 1;
 
   initial begin
     points = int'(model_params::value("tau_points"));
@@ -31,22 +33,30 @@ module sampler_model #(
     held = 0.0;
   end
 
+  // Both functions are static, because Icarus allocates a frame for every call of
+  // an automatic one and the sine calls them at every input step. Neither waits.
+
   // time constant at the input level, held flat beyond the table
-  function automatic real tau_at(input real level);
+  function real tau_at(input real level);
     if (level <= level_v[0]) begin
       return tau_ns[0];
     end
-    for (int k = 1; k < points; k++) begin
-      if (level <= level_v[k]) begin
-        return tau_ns[k-1] + (tau_ns[k] - tau_ns[k-1]) * (level - level_v[k-1]) / (level_v[k] - level_v[k-1]);
-      end
+    if (level > level_v[points-1]) begin
+      return tau_ns[points-1];
     end
-    return tau_ns[points-1];
+    // the input moves little between events, so the search starts from the last segment
+    while (segment > 1 && level <= level_v[segment-1]) begin
+      segment--;
+    end
+    while (level > level_v[segment]) begin
+      segment++;
+    end
+    return tau_ns[segment-1] + (tau_ns[segment] - tau_ns[segment-1]) * (level - level_v[segment-1]) /
+           (level_v[segment] - level_v[segment-1]);
   endfunction
 
   // first-order step over the time since the last event, with the input held in between
-  function automatic void advance();
-    real now_ns;
+  function void advance();
     now_ns  = $realtime;
     tracked = input_v + (tracked - input_v) * $exp(-(now_ns - last_ns) / tau_at(input_v));
     last_ns = now_ns;
