@@ -253,3 +253,36 @@ Planted array fault ran the trim off its range
    off its range and the bench printed no INL or SNDR at all. The fault now
    swaps the plates of bits 7 and 8, which keeps the total, and the model's
    own check reports 16 dB SNDR and 128 LSB INL.
+
+CI time
+-------
+
+Looser tolerance moved the offsets
+   reltol 1e-3 in place of the header's 1e-4 halved an offset deck, but on
+   the offset bench at typ (extracted core, samples 1 to 4) the trim codes
+   of samples 2 and 3 moved by one step (23 to 24, 38 to 37), and sample 3
+   left 2.5 mV after trim against 0.5 mV at 1e-4 (CI at eab9670). The
+   convert transient at typ stopped with 'timestep too small' at 5.86 us,
+   and the comparator bench at typ at 1.59 us. Near balance the decision
+   rests on the integration error of two rings running almost in step, so
+   every bench keeps 1e-4.
+
+Levels 5 to 8 from reset stopped at slow_cold
+   Split into two decks of four levels, each from reset, the static bench at
+   slow_cold (trim code 32) stopped in levels 5 to 8 at 5.49 us, in level 7
+   (code 870), with 'timestep too small' and trouble at node vrefp. A rerun
+   of that deck with the core's nodes saved stopped at the same 5.4922 us,
+   12 ns after EN in the trial of bit 6, with the top plates 57 mV apart,
+   just as the tap of ring P made its first edge and nothing on the arrays
+   switched. The same levels convert in the one deck that runs from reset
+   through all eight (CI at c3f8c45 and eab9670). The cause is not traced. The static
+   bench keeps its one deck of eight levels, and only the convert bench at
+   typ runs two decks side by side, where every code was exact.
+
+Dead-zone search in two passes moved the model
+   A dead-zone search on the model bench that tried every third lead first
+   and then the leads between them (14 trials in place of 30) gave the same
+   figures on five of six runs. At slow_cold sample 1 the trial at 0.24 ns
+   resolved slowly and flipped, which moved dead_zone_ns from 0.23 to 0.24,
+   mean_loops from 7.779 to 8.073 and dnl_lsb from 0.375 to 0.500. The
+   search keeps its 30 trials in order.

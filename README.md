@@ -18,7 +18,7 @@ The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, 
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit c3f8c45, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 89 minutes on 8 cores. The commits after it change only documents and the reason of the ci_time row. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The figures below were read from one `.ci/run` in a clean clone at commit eab9670, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 62 minutes on 8 cores. The commits after it change only documents and the reason of the ci_time row. Every figure equals that of the run at c3f8c45 to its printed resolution, except power, whose bench now takes the first conversion period after reset (see CI time). Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below were read from one `.ci/run` in a clean clone at commit c3f8c4
 | offset_after_trim (open) | at most 1 mV | 0.7 mV at typ; 1.3 mV at slow_cold (2 of 12 samples over); 1.7 mV at fast_hot (3 of 12 over) | offset | extracted core |
 | sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 59.31 dB at typ, 60.00 at slow_cold, 56.99 at fast_hot | model | model |
 | inl | within +-1 LSB | 0.49 / 0.40 / 0.63 LSB worst at typ / slow_cold / fast_hot | model | model |
-| power at typ, 500 kS/s | at most 150 uW | 46.4 uW (VDD 42.4, VREFP 4.5, VREFN -0.5) | power, typ | extracted core, synthesised logic on transistors |
+| power at typ, 500 kS/s | at most 150 uW | 46.2 uW (VDD 42.1, VREFP 4.6, VREFN -0.5), first whole conversion period after reset | power, typ | extracted core, synthesised logic on transistors |
 | model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at every corner (model without its noise estimate, as the transient has none) | static | model and extracted core |
 | logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic | RTL and model |
 | logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow | routed logic |
@@ -59,23 +59,36 @@ The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.7
 
 ### CI time
 
-The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise and flow the time of their run folders):
+The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise and flow the time span of their run folders), against the run at c3f8c45:
 
-| Bench | Runs | Minutes |
+| Bench | Runs | c3f8c45 (min) | eab9670 (min) | Change |
+|---|---|---|---|---|
+| offset | 36 samples, each a search of six or seven decks and a bisection of seven (471 decks) | 161 | 168 | none |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 117 | 121 | the codes are read by echelon/convert.py from the same deck |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 | 47 | faster Icarus model and tracking deck |
+| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 34 | 38 (19 wall) | one 16.4 us transient before |
+| power | 1, 2.6 us with the synthesised logic on transistors | 34 | 23 | 4.6 us before |
+| comparator | 3 corners, 3.4 us each | 15 | 12 | none |
+| noise | 3 corners | 8 | 9 | none |
+| flow, logic | 1 each | 1.5 | 2 | none |
+| cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 | none |
+| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 8.5 (wall) | 7.9 (wall) | none |
+| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault, two threads | about 15 (wall) | 9 (wall), of which the comparator 12 on one core | none |
+
+The whole run took 62 minutes on 8 cores, against 89 at c3f8c45, and used 427 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`). Most of the gain in wall time comes from the order of the locked rows, which now start the power, convert and static transients first, so the run ends with the static bench's slowest corner rather than with the power transient. On a machine with 2 cores the same work would take about 214 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, about 40 minutes a corner.
+
+The figures that each change could move, before and after:
+
+| Bench | Before | After |
 |---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of seven (471 decks) | 161 |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 117 |
-| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 |
-| power | 1, 4.6 us with the synthesised logic on transistors | 34 |
-| convert | 1, 16.4 us | 34 |
-| comparator | 3 corners, 3.4 us each | 15 |
-| noise | 3 corners | 8 |
-| flow, logic | 1 each | 1.5 |
-| cdac_char, switch_tau, trim_step | 9 | under 1 |
-| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 8.5 (wall) |
-| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault, two threads | about 15 (wall) |
+| convert, typ | all eight codes exact, no LATE (c3f8c45) | all eight codes exact, no LATE (eab9670, and a `signoff sim` run at typ on the same tree) |
+| static | 0 LSB at every corner, trim codes 32, 32 and 31 at typ, slow_cold and fast_hot, no LATE, model difference 0 (c3f8c45) | the same (eab9670) |
+| power, typ | 46.4 uW (VDD 42.4, VREFP 4.5, VREFN -0.5) over the second conversion period (c3f8c45) | 46.2 uW (VDD 42.1, VREFP 4.6, VREFN -0.5) over the first whole period after reset (eab9670) |
+| model | every printed figure and parameter of typ, slow_cold and fast_hot, samples 1 and 2, on the tree before the change | the same to the last digit, and every model.params file byte for byte (`signoff sim` runs outside CI); in CI every model row equal to c3f8c45's |
 
-The whole run took 89 minutes (80 of them for the rows of echelon_eye.toml), against the 60 minutes asked and the 30 aimed at, and it is listed as ci_time in signoff/pending. The benches are taken in the order of the rows, so the power transient starts only once every offset sample and every model run has started, 47 minutes into the run, and then ends it. Against the run at 0f5455d (76 minutes), the bisection from +-1.6 mV saved one deck a sample and the 14-transistor dac_switch cut convert from 43 to 34 minutes and static from 144 to 117, while the model bench and the model inside static added about 53 CPU-minutes ahead of power.
+The power figure moves because the first period after reset draws 0.3 uW less than the second. One 4.6 us run of the power deck at typ with both windows measured gave 46.447 uW over the second period and 46.165 uW over the first, so the 2.6 us deck keeps the first. The model change cuts its Icarus time from about 36 to 16 CPU-seconds a run and the tracking deck from about 12 to 7, about 20 % of the bench on a quiet machine (718 to 577 CPU-seconds for the six runs above). In CI the load beside it hides the gain.
+
+The rest of the time is the transistor simulation itself. An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
 ## Comparator core layout
 
@@ -160,9 +173,9 @@ echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog 
 
 The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
 
-The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings, so near balance at fast_hot, where the rings on transistors pull into lock (doc/failures.rst), its lead keeps growing with the loop count where theirs does not. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings, so near balance at fast_hot, where the rings on transistors pull into lock (doc/failures.rst), its lead keeps growing with the loop count where theirs does not. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 1.6 CPU-minutes on a quiet machine. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
-The CI run at c3f8c45 (see Results) gave, over 8 samples at each corner:
+The CI run at eab9670 (see Results) gave, over 8 samples at each corner:
 
 | Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops |
 |---|---|---|---|---|
@@ -232,7 +245,7 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 | layout/ | the KLayout script of vco_core and the script of its picture |
 | rtl/ | sar_logic, loop_counter, echelon_eye_logic (the synthesised top), d_cosim wrappers, and the real-number model in rtl/model |
 | bench/ | ngspice decks of the benches, the rigs they include, the noise and model decks, the logic testbenches and the crossing corners |
-| echelon/ | trim search, tester-log reader, command benches (static, offset, noise, model, logic, flow), measurements (SNDR, INL, DNL), the model's own check, gate-netlist writer |
+| echelon/ | trim search, tester-log reader, command benches (convert, static, offset, noise, model, logic, flow), measurements (SNDR, INL, DNL), the model's own check, gate-netlist writer |
 | scripts/ | Yosys synthesis script, the OpenROAD flow configuration (scripts/flow), the comparator table and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, with their inputs in tests/cases and the planted faults in tests/faults |

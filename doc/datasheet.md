@@ -78,7 +78,7 @@ The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The 
 
 ## Performance
 
-The figures below come from one CI run in a clean clone at commit c3f8c45 on 24 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below come from one CI run in a clean clone at commit eab9670 on 24 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
@@ -91,7 +91,7 @@ The figures below come from one CI run in a clean clone at commit c3f8c45 on 24 
 | SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 59.31 dB | 56.99 dB (fast_hot) | CI | model |
 | INL | +-1 LSB | 0.49 LSB | 0.63 LSB (fast_hot) | CI | model |
 | DNL | | 0.44 LSB | 0.56 LSB (fast_hot) | CI | model |
-| Power at 500 kS/s | 150 uW | 46.4 uW | | CI | transistors, synthesised logic |
+| Power at 500 kS/s, first conversion period after reset | 150 uW | 46.2 uW | | CI | transistors, synthesised logic |
 | Model against transistors, 8 levels | +-1 LSB | 0 LSB | 0 LSB (every corner) | CI, model without its noise estimate | model and transistors |
 | Logic bench failures | 0 | 0 of 104 checks | | CI | RTL and model |
 | Unknown outputs after reset | 0 | 0 | | CI | RTL |
