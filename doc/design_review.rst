@@ -208,3 +208,86 @@ The schematic converter was read again once it converted at typical.
        and the code through an inverter a bit. The configurations run side
        by side.
      - CI time in the README.
+
+Review of the drawn core and the model
+--------------------------------------
+
+The extracted core and the model bench were read against the clean-clone CI
+run at 014f135. The second design of the core that answers D1 to D3 is in
+the design failures (comparator core, second design), measured on its
+schematic in a deck outside the tree. Every row below still runs on the
+present core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The offset of the first ring edge and that of the lead a loop differ
+       by up to 16 mV at typ, 8 mV at slow_cold and 29 mV at fast_hot,
+       against a first-edge window of 1.7 to 2.6 mV, so a trial near its
+       threshold is decided at the first edge and the trim sets the edge of
+       the dead zone.
+     - blocker
+     - Both edges of every stage starved by mirrors of the pair current,
+       no bleed, the bias on through the conversion, starve gates small
+       enough for the mirror nodes to settle within the first loop. On the
+       candidate's schematic the difference is at most 0.77 mV over 16
+       sample and corner pairs. Not in the tree yet.
+     - Row ring_offset (model bench, 8 samples at every corner). On the
+       present core it prints 3.3 and 16 mV on typ samples 1 and 2 and is
+       open in signoff/pending.
+   * - D2
+     - The lead a loop per mV falls from 79.6 ps at slow_cold to 5.7 ps at
+       fast_hot, so the relative gain moves 4.5 times over the corners and
+       the noise rows miss at fast_hot.
+     - blocker
+     - Pair in weak inversion (40/0.5 um in eight fingers) with 180 to
+       200 mV between its drain and tail at every corner. The candidate gives 2.11
+       to 2.19 % per mV at slow_cold, 1.62 to 1.74 at typ and 1.35 to 1.38
+       at fast_hot. Not in the tree yet.
+     - pct_per_mv of the threshold bench at every corner. The noise rows
+       stay open.
+   * - D3
+     - Near balance the rings pull into lock on the extracted core at
+       fast_hot.
+     - serious
+     - Separate mirror paths for each ring with decoupling on every mirror
+       gate, and one RUN driver per ring, with separate rails in the layout.
+       On the candidate's nominal schematic the lead gained a loop at 0.1 mV
+       either side of balance is 0.91 to 1.02 of the gain at 2 mV scaled.
+       Separate RUN drivers and rails are not built.
+     - Row lead_growth (threshold bench, nominal extracted core at every
+       corner).
+   * - D4
+     - The nominal extracted core has a forced threshold of 0.2 to 0.4 mV at
+       fast_hot.
+     - serious
+     - The pair between the two rings, dp and dn routed alike. Not drawn
+       yet.
+     - Row forced_threshold (threshold bench, bisected to 0.02 mV at every
+       corner).
+   * - D5
+     - CI took 89 minutes.
+     - serious
+     - The locked rows start with the longest runs. The CI time and its
+       open items are in the README.
+     - ci_time in signoff/pending.
+   * - D6
+     - A whole-converter run at slow_cold on eight levels other than the
+       benches' stopped with 'timestep too small' at 10.27 us.
+     - serious
+     - Rings that do not run in lockstep near balance (D3). The make target
+       that converts eight own levels at every corner is not built yet.
+     - Not built yet (listed in signoff/pending).
+   * - D7
+     - The model bench's free-run rig selects RUN with a behavioural switch
+       between two blocks.
+     - minor
+     - Not changed yet.
+     - Model bench.

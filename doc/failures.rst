@@ -254,6 +254,98 @@ Planted array fault ran the trim off its range
    swaps the plates of bits 7 and 8, which keeps the total, and the model's
    own check reports 16 dB SNDR and 128 LSB INL.
 
+Comparator core, second design
+------------------------------
+
+The designs below were tried on the schematic core (no wires) in one
+transient deck that is not part of the tree: the core and vco_decide with
+kit cells, the model bench's inputs (DAC capacitance through 300 ohm at
+0.7 VDD), the header that signoff writes for a corner and mismatch sample
+(sample N is seed N), RUN from a kit nor2 of ENB alone so that the rings run
+free, and a differential input of +2 and -2 mV for 60 to 140 ns. From the
+rising tap edges it gives the lead of the first edge, the lead gained a loop
+over the first eight loops, the loop period, and the two offsets of the
+model bench (first edge and loops). ring_off below is their difference in
+magnitude, the figure of the ring_offset row. The present core in the same
+deck gave 0.001, 13.5 and 2.96 mV on typ samples 0 (nominal), 1 and 2, with
+16.6 ps a loop per mV (0.65 % a mV) and a loop of 2.57 ns.
+
+Rings starved through their rail
+   Each ring ran between VDD and the drain of its input device, so that the
+   ring current was the pair current with no mirror. With 0.5/0.26 um PMOS
+   and 0.3/0.26 um NMOS stages the gain was 0.15 % a mV at typ, because the
+   ring needed about 0.7 V across it to draw the pair's 5 uA and left the
+   input device 13 mV above the tail, in triode. Stages at 4/0.26 and
+   2/0.26 um left 160 mV, but their low level then sat at the drain (0.5 to
+   0.7 V), which kit-level tap inverters did not resolve. With a PMOS tap
+   into a current load the first edge gained only 4.9 ps a mV against 120 a
+   loop, because the drain node starts from its park level and settles over
+   loops, and the first edge and the loops saw offsets up to 14 mV apart.
+   The rail-starved ring was dropped.
+
+Mirror-starved rings out of headroom at fast_hot
+   Both edges of every stage starved (PMOS starve devices mirror the diode
+   load of their side, NMOS starve devices mirror an NMOS diode fed by a
+   PMOS copy), no bleed, the bias always on, a 6 by 6 um cap_cmim on each
+   mirror gate, and the pair at 20/0.5 um in four fingers. At typ this gave
+   1.8 % a mV, a 4.0 ns loop and ring_off 0.006, 1.10 and 1.15 mV on samples
+   0 to 2. At fast_hot, with 4/2 um loads, the pair's drain sat only 60 mV
+   above its tail, and the gain fell to 0.47 to 0.59 % a mV. Loads and
+   starve PMOS at 8/1 um left 200 mV at every corner, and the gain held at
+   2.0 to 2.4 % a mV at typ, 1.5 to 1.9 at fast_hot.
+
+Lead a loop still growing after six loops
+   With 8/1 um PMOS and 2/2 um NMOS starve devices, and three tap inverters
+   so that the first rising tap edge follows nine stage delays, ring_off
+   reached 1.6 mV at typ (sample 2). At +2 mV the lead gained a loop was
+   1 ps in the second loop and 45 ps in the eleventh, and the period
+   drifted from 4.0 to 4.47 ns: the five starve gates on each mirror node (about 400 fF on
+   the PMOS side) on a 5 uA diode settle over several nanoseconds after the
+   kick of the rings' start, so the first edge and the first loops see
+   another offset than the later ones. Starve devices at 4/0.5 um (PMOS) and
+   1/1 um (NMOS) made the lead a loop steady from the first loop (66.9 to
+   69.5 ps), with ring_off 0.14 to 1.04 mV over four typ samples, but an
+   8.0 ns loop. Twice the current (tail four reference units, pair 40/0.5 um
+   in eight fingers, loads and starve PMOS 8/0.5 um, NMOS 2/1 um) kept the
+   settling and brought the loop to 3.7 ns.
+
+   That last design is the candidate. In the same deck it gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - corner
+        - samples
+        - loop (ns)
+        - lead a loop (% per mV)
+        - ring_off (mV)
+      * - typ
+        - 1 to 8
+        - 3.60 to 3.88
+        - 1.62 to 1.74
+        - 0.07 to 0.61
+      * - slow_cold
+        - 1, 2, 3, 7
+        - 5.25 to 5.57
+        - 2.11 to 2.19
+        - 0.22 to 0.77
+      * - fast_hot
+        - 1, 2, 3, 7
+        - 2.80 to 2.86
+        - 1.35 to 1.38
+        - 0.07 to 0.61
+
+   On the nominal core the lead gained a loop at +0.1 and -0.1 mV is 0.94
+   and 0.95 of the gain at 2 mV scaled to 0.1 mV at typ, 0.91 and 0.92 at
+   slow_cold and 0.98 and 1.02 at fast_hot (the present core's schematic: 1.14
+   and 1.44, 0.97 and 1.00, 0.68 and 1.04). With vco_decide unchanged and
+   FORCE 43, 55 and 25 ns after EN (typ, slow_cold, fast_hot), +-0.78 mV is
+   decided at 15.4, 17.5 and 11.8 ns, +-0.39 mV at 26.4, 33.9 and 20.3 ns,
+   and +-0.1 mV is forced with the right sign at every corner. The
+   candidate is not yet in the tree: its schematic, its layout and the
+   benches that read the ring's node names (noise, the model's stage delays
+   and dead zone) follow it, so every row still runs on the present core.
+
 CI time
 -------
 

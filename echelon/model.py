@@ -607,6 +607,9 @@ def main():
                  "lead_ns_per_mv", "first_lead_ns_per_mv", "loop_ns", "loop1_ns", "dead_zone_ns", "decide_ns",
                  "force_ns", "noise_mv", "unit_sigma"):
         print(f"{name} = {values[name]:.6g}")
+    # the first ring edge and the loops must see the same offset, or a trial
+    # near its threshold is decided by the dead zone's edge and not by the loops
+    print(f"ring_offset_mv = {abs(values['offset_mv'] - values['first_offset_mv']):.4g}")
     print(f"tau_max_ns = {max(values[f'tau_{side}{k}_ns'] for side in 'pn' for k in range(values['tau_points'])):.4g}")
     print(f"dead_zone_p_ns = {estimate['dead_zone_p_ns']:.4g}")
     print(f"dead_zone_n_ns = {estimate['dead_zone_n_ns']:.4g}")
