@@ -32,20 +32,19 @@ class ThresholdError(Exception):
 
 # decks
 
-def forced_deck(run, folder, title, runs):
-    """The comparator rig with FORCE from the loop counter, one transient for each (name, vin_mv, stop_ns)."""
+def forced_deck(run, folder, title, name, vin_mv, stop_ns):
+    """The comparator rig at one input, FORCE from the loop counter.
+
+    A deck holds one transient, because the counter's Icarus process keeps its
+    state and time from one tran to the next and raised no FORCE in the second.
+    """
     body = re.sub(r"(?m)^\.end\s*$", "", bench.inlined(model.RIG, folder).split("\n", 1)[1]).rstrip()
     body = bench.substitute(body, r"^vforce\s.*$", "", "the FORCE source")
+    body = bench.substitute(body, r"^(\.param .*\bvin=)\S+", rf"\g<1>{vin_mv * 1e-3:.9g}", "param vin")
     body = bench.substitute(body, r"^(\.param .*\bfree=)\S+", r"\g<1>0", "param free")
     counter = bench.inlined(COUNTER, folder)
-    control = [".save " + " ".join(FORCED_SAVED), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
-    for name, vin_mv, stop_ns in runs:
-        control += [f"alter vstep_p dc = {vin_mv * 1e-3 / 2:.9g}",
-                    f"alter vstep_n dc = {-vin_mv * 1e-3 / 2:.9g}",
-                    f"tran 20p {stop_ns:.6g}n",
-                    f"wrdata {name}.txt {' '.join(FORCED_SAVED)}",
-                    "destroy all"]
-    control.append(".endc")
+    control = [".save " + " ".join(FORCED_SAVED), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"tran 20p {stop_ns:.6g}n", f"wrdata {name}.txt {' '.join(FORCED_SAVED)}", ".endc"]
     return bench.assemble(run, title, "\n".join([body, counter, *control]))
 
 
@@ -119,21 +118,20 @@ def forced_threshold(run, folder, level):
     seen = {}
     names = []
 
-    def trial(runs, title, name):
-        ngspice.run(forced_deck(run, folder, title, runs), folder, name)
-        for case, vin_mv, _ in runs:
-            seen[vin_mv] = forced_decision(model.read_waves(folder / f"{case}.txt"), level, case)
-            names.append(case)
-        return seen[runs[-1][1]][0]
+    def trial(name, vin_mv, stop_ns):
+        ngspice.run(forced_deck(run, folder, f"echelon-eye threshold, {vin_mv:+.5f} mV", name, vin_mv, stop_ns),
+                    folder, name)
+        seen[vin_mv] = forced_decision(model.read_waves(folder / f"{name}.txt"), level, name)
+        names.append(name)
+        return seen[vin_mv][0]
 
-    trial([("bracket_low", -BRACKET_MV, BRACKET_STOP_NS), ("bracket_high", BRACKET_MV, BRACKET_STOP_NS)],
-          "echelon-eye threshold, bracket", "bracket")
+    for name, vin_mv in (("bracket_low", -BRACKET_MV), ("bracket_high", BRACKET_MV)):
+        trial(name, vin_mv, BRACKET_STOP_NS)
 
     def decide(vin_mv):
         forces = [force for _, _, force in seen.values() if force is not None]
         stop = max(forces) + SETTLE_NS if forces else BRACKET_STOP_NS
-        name = f"step{len(names) - 1}"
-        return trial([(name, vin_mv, stop)], "echelon-eye threshold, bisection", name)
+        return trial(f"step{len(names) - 1}", vin_mv, stop)
 
     threshold, low, high = bisect(decide, -BRACKET_MV, BRACKET_MV, seen[-BRACKET_MV][0], seen[BRACKET_MV][0],
                                   RESOLUTION_MV)
