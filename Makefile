@@ -90,9 +90,16 @@ comparator-table: all
 	signoff sim signoff/echelon_eye.toml model --corner typ --samples 0 --out build/model_nominal
 	$(PYTHON) scripts/comparator_table.py build/model_nominal/spec/model/typ build/comparator_table
 
+# once outside CI: the whole converter at TRIM 32 on eight levels apart from
+# the benches', at every corner, each level from reset in decks of four
+CORNER_LEVELS = --at c1=37 --at c2=222 --at c3=389 --at c4=511 --at c5=512 --at c6=641 --at c7=813 --at c8=986
+
+corner-levels: all
+	signoff sim signoff/echelon_eye.toml convert --corner typ,slow_cold,fast_hot $(CORNER_LEVELS) -j 3 --out build/corner_levels
+
 # once outside CI: each block's shortest bench at the crossing corners, and the
 # static bench at the ends of the clock's duty range
-.PHONY: crossings duty check-model comparator-table
+.PHONY: crossings duty check-model comparator-table corner-levels
 
 crossings: netlists cosim
 	signoff sim bench/crossings.toml comparator cdac_char switch_tau trim_step offset \

@@ -4,6 +4,7 @@ Each deck starts from reset, so no transient runs longer than four
 conversions, and the decks run side by side.
 """
 
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -22,12 +23,28 @@ CONVERSION_US = 2.0
 DECK_MINUTES_A_LEVEL = 12
 
 
-def level_codes(template=TEMPLATE):
-    """The codes whose centres the template converts, from its .param c1=... line."""
+def level_codes(template=TEMPLATE, environ=None):
+    """The codes whose centres the template converts, from its .param c1=... line.
+
+    A run given c1 to c8 (signoff sim ... --at c1=37) converts those codes instead.
+    """
     found = dict(re.findall(r"\bc(\d)=(\d+)\b", "\n".join(re.findall(r"(?m)^\.param .*$", template.read_text()))))
     codes = [int(found[str(k)]) for k in range(1, LEVELS + 1) if str(k) in found]
     if len(codes) != LEVELS:
         raise bench.BenchError(f"{template} names {len(codes)} of the {LEVELS} level codes")
+    environ = os.environ if environ is None else environ
+    for k in range(1, LEVELS + 1):
+        given = environ.get(f"SIGNOFF_C{k}")
+        if given is None:
+            continue
+        # signoff passes a value given with --at as a number such as 37.0
+        try:
+            value = float(given)
+        except ValueError:
+            value = -1.0
+        if not (value.is_integer() and 0 <= value < 1 << BITS):
+            raise bench.BenchError(f"level c{k} = {given!r} is not a code from 0 to {(1 << BITS) - 1}")
+        codes[k - 1] = int(value)
     return codes
 
 

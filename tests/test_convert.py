@@ -93,3 +93,15 @@ def test_all_levels_in_one_deck_from_reset(tmp_path, monkeypatch):
     (text, minutes), = decks.values()
     assert list(decks) == ["levels_1_to_8"] and re.search(r"(?m)^\.tran 1n 16\.4u 0 5n$", text)
     assert minutes == 8 * convert.DECK_MINUTES_A_LEVEL
+
+
+def test_levels_given_to_the_run_replace_the_template_codes():
+    codes = convert.level_codes(environ={"SIGNOFF_C2": "37.0", "SIGNOFF_C8": "1023"})
+    assert codes == [4, 37, 300, 450, 575, 700, 870, 1023]
+    assert convert.level_codes(environ={}) == [4, 150, 300, 450, 575, 700, 870, 1019]
+
+
+@pytest.mark.parametrize("given", ["1024", "-3", "12.5", "x", "", "nan", "inf"])
+def test_a_level_that_is_no_code_fails(given):
+    with pytest.raises(bench.BenchError):
+        convert.level_codes(environ={"SIGNOFF_C3": given})
