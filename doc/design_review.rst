@@ -237,8 +237,8 @@ present core.
      - Both edges of every stage starved by mirrors of the pair current,
        no bleed, the bias on through the conversion, starve gates small
        enough for the mirror nodes to settle within the first loop. On the
-       candidate's schematic the difference is at most 0.77 mV over 16
-       sample and corner pairs. Not in the tree yet.
+       candidate's schematic the difference is at most 0.77 mV on
+       samples 1 to 8 at every corner. Not in the tree yet.
      - Row ring_offset (model bench, 8 samples at every corner). On the
        present core it prints 3.3 and 16 mV on typ samples 1 and 2 and is
        open in signoff/pending.
@@ -248,9 +248,9 @@ present core.
        the noise rows miss at fast_hot.
      - blocker
      - Pair in weak inversion (40/0.5 um in eight fingers) with 180 to
-       200 mV between its drain and tail at every corner. The candidate gives 2.11
-       to 2.19 % per mV at slow_cold, 1.62 to 1.74 at typ and 1.35 to 1.38
-       at fast_hot. Not in the tree yet.
+       200 mV between its drain and tail at every corner. The candidate
+       gives 2.09 to 2.24 % per mV at slow_cold, 1.62 to 1.74 at typ and
+       1.34 to 1.43 at fast_hot. Not in the tree yet.
      - pct_per_mv of the threshold bench at every corner. The noise rows
        stay open.
    * - D3
@@ -282,9 +282,11 @@ present core.
      - A whole-converter run at slow_cold on eight levels other than the
        benches' stopped with 'timestep too small' at 10.27 us.
      - serious
-     - Rings that do not run in lockstep near balance (D3). The make target
-       that converts eight own levels at every corner is not built yet.
-     - Not built yet (listed in signoff/pending).
+     - Rings that do not run in lockstep near balance (D3), not in the tree
+       yet. On the present core, eight levels apart from the benches'
+       (37 to 986, with 511 and 512) converted to the end of every deck at
+       every corner, in decks of four from reset.
+     - make corner-levels, codes in the README.
    * - D7
      - The model bench's free-run rig selects RUN with a behavioural switch
        between two blocks.

@@ -325,14 +325,14 @@ Lead a loop still growing after six loops
         - 1.62 to 1.74
         - 0.07 to 0.61
       * - slow_cold
-        - 1, 2, 3, 7
-        - 5.25 to 5.57
-        - 2.11 to 2.19
-        - 0.22 to 0.77
+        - 1 to 8
+        - 5.25 to 5.88
+        - 2.09 to 2.24
+        - 0.12 to 0.77
       * - fast_hot
-        - 1, 2, 3, 7
-        - 2.80 to 2.86
-        - 1.35 to 1.38
+        - 1 to 8
+        - 2.80 to 2.95
+        - 1.34 to 1.43
         - 0.07 to 0.61
 
    On the nominal core the lead gained a loop at +0.1 and -0.1 mV is 0.94

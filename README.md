@@ -216,6 +216,18 @@ The flow's lvs target fails as installed, so the bench runs the default target, 
 
 The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this section gave 104 checks with no failure, no unknown output after reset, 0.867 ns of setup slack, 0.123 ns of hold slack and no route violation. The routed logic has 220 cells (40 flip-flops) on 3,676 um2 of cell area in a 12,470 um2 core.
 
+## Levels at every corner
+
+`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on commit bbf9111, whose circuits are those of the CI run above, reached the end of every deck, each deck taking 20 to 23 minutes of one core:
+
+| Level code | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
+|---|---|---|---|---|---|---|---|---|
+| typ | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
+| slow_cold | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
+| fast_hot | 38 | 223 | 390 | 512 | 513 | 642 | 814 | 987 |
+
+No conversion ended with LATE. At fast_hot every code is one above, because TRIM 32 leaves that corner's offset untrimmed. The earlier stop with 'timestep too small' at slow_cold came from one deck of eight levels from reset, which this target does not run.
+
 ## Crossings and clock duty
 
 Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table.
@@ -234,7 +246,7 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 
     make setup test
 
-`make crossings`, `make duty`, `make comparator-table` and `make check-model` are the runs outside CI (the last also serves the planted array fault). `python3 scripts/datasheet_plots.py doc/plots --model RUN --offsets VALUES --comparator TABLE` remakes the datasheet plots from their runs; it needs matplotlib, which `make setup` installs. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced. doc/datasheet.md is the datasheet.
+`make crossings`, `make duty`, `make comparator-table`, `make corner-levels` and `make check-model` are the runs outside CI (the last also serves the planted array fault). `python3 scripts/lead_plot.py OUT.png RUNS` plots the rings' lead against loop count from the threshold bench's run folders. `python3 scripts/datasheet_plots.py doc/plots --model RUN --offsets VALUES --comparator TABLE` remakes the datasheet plots from their runs; it needs matplotlib, which `make setup` installs. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced. doc/datasheet.md is the datasheet.
 
 ## Layout of the repository
 
