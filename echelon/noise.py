@@ -184,6 +184,7 @@ class Stage:
     starve: Device
     switch: Device
     pull_down: Device
+    down_starve: Device = None
 
     @property
     def input(self):
@@ -225,7 +226,9 @@ def pair_devices(devices):
 
 
 def ring_stage(devices, rail):
-    """A stage of the ring starved from rail, with a plain pull-down to VSS.
+    """A stage of the ring starved from rail: its pull-up starve transistor and
+    switch, and its pull-down switch, either to VSS or through a pull-down
+    starve transistor to VSS.
 
     Every starve transistor of a ring must be alike, since one of them stands
     for all.
@@ -241,10 +244,15 @@ def ring_stage(devices, rail):
             if switch.model != PMOS or switch.source != starve.drain:
                 continue
             for pull_down in devices:
-                if pull_down.model == NMOS and pull_down.drain == switch.drain and pull_down.gate == switch.gate \
-                        and pull_down.source == "vss":
+                if pull_down.model != NMOS or pull_down.drain != switch.drain or pull_down.gate != switch.gate:
+                    continue
+                if pull_down.source == "vss":
                     return Stage(starve, switch, pull_down)
-    raise bench.BenchError(f"no ring stage on {rail} with a plain pull-down")
+                below = [device for device in devices if device.model == NMOS and device.drain == pull_down.source
+                         and device.source == "vss"]
+                if len(below) == 1:
+                    return Stage(starve, switch, pull_down, below[0])
+    raise bench.BenchError(f"no ring stage on {rail} with a pull-down to VSS")
 
 
 # decks

@@ -3,6 +3,6 @@
 * tap buffers); vco_decide stays schematic (dead-zone delays, phase detector flops,
 * the mutex arbiter for forced decisions, loop and done logic).
 .subckt vco_comparator VDD VSS VREFP INP INN EN FORCE DONE DEC LOOP
-xcore VDD VSS VREFP INP INN EN enb run pt ptb nt ntb vco_core
+xcore VDD VSS VREFP INP INN run pt ptb nt ntb vco_core
 xdecide VDD VSS EN FORCE pt ptb nt ntb enb run DONE DEC LOOP vco_decide
 .ends

@@ -4,8 +4,6 @@ vco_core input pair noise, enabled with the rings held, balanced inputs at 0.7 V
 * its loads, tail and bias at the operating point of the running comparator
 vsupply vdd 0 {vdd}
 vref vref 0 {vrefp}
-ven en 0 {vdd}
-venb enb 0 0
 vrun run 0 0
 
 * one differential source, split by noiseless halves around the common mode
@@ -14,5 +12,5 @@ vdiff diff 0 dc 0 ac 1
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
-xcore vdd 0 vref inp inn en enb run pt ptb nt ntb vco_core
+xcore vdd 0 vref inp inn run pt ptb nt ntb vco_core
 .end
