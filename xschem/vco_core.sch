@@ -266,23 +266,23 @@ C {lab_pin.sym} 1820 -800 2 0 {name=l178 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -1000 0 0 {name=MTAPBPP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -1030 2 0 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 -1000 0 0 {name=l180 sig_type=std_logic lab=pta}
-C {lab_pin.sym} 2120 -970 2 0 {name=l181 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 2120 -970 2 0 {name=l181 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2120 -1000 2 0 {name=l182 sig_type=std_logic lab=VDD}
-T {tap buffer, drives the detector} 2130 -955 0 0 0.2 0.2 {}
+T {tap: stage 4, low while the ring waits, so a ring that the input stops never looks ahead} 2130 -955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -800 0 0 {name=MTAPBPN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 -830 2 0 {name=l183 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 2120 -830 2 0 {name=l183 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2080 -800 0 0 {name=l184 sig_type=std_logic lab=pta}
 C {lab_pin.sym} 2120 -770 2 0 {name=l185 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -800 2 0 {name=l186 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=MTAPPP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -1030 2 0 {name=l187 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 -1000 0 0 {name=l188 sig_type=std_logic lab=PTB}
-C {lab_pin.sym} 2420 -970 2 0 {name=l189 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2380 -1000 0 0 {name=l188 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 2420 -970 2 0 {name=l189 sig_type=std_logic lab=PTB}
 C {lab_pin.sym} 2420 -1000 2 0 {name=l190 sig_type=std_logic lab=VDD}
-T {tap: stage 4 inverted, first rise nine stage delays after RUN} 2430 -955 0 0 0.2 0.2 {}
+T {complement for the detector flops} 2430 -955 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -800 0 0 {name=MTAPPN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -830 2 0 {name=l191 sig_type=std_logic lab=PT}
-C {lab_pin.sym} 2380 -800 0 0 {name=l192 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 2420 -830 2 0 {name=l191 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 2380 -800 0 0 {name=l192 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 2420 -770 2 0 {name=l193 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 -800 2 0 {name=l194 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 200 0 0 {name=MS1N l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -415,22 +415,22 @@ C {lab_pin.sym} 1820 400 2 0 {name=l290 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MTAPBNP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 2 0 {name=l291 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2080 200 0 0 {name=l292 sig_type=std_logic lab=nta}
-C {lab_pin.sym} 2120 230 2 0 {name=l293 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2120 230 2 0 {name=l293 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2120 200 2 0 {name=l294 sig_type=std_logic lab=VDD}
-T {tap buffer, drives the detector} 2130 245 0 0 0.2 0.2 {}
+T {tap: stage 4, low while the ring waits, so a ring that the input stops never looks ahead} 2130 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 400 0 0 {name=MTAPBNN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 370 2 0 {name=l295 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2120 370 2 0 {name=l295 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2080 400 0 0 {name=l296 sig_type=std_logic lab=nta}
 C {lab_pin.sym} 2120 430 2 0 {name=l297 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 400 2 0 {name=l298 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 200 0 0 {name=MTAPNP l=0.13u w=1.12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 170 2 0 {name=l299 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 200 0 0 {name=l300 sig_type=std_logic lab=NTB}
-C {lab_pin.sym} 2420 230 2 0 {name=l301 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 2380 200 0 0 {name=l300 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 2420 230 2 0 {name=l301 sig_type=std_logic lab=NTB}
 C {lab_pin.sym} 2420 200 2 0 {name=l302 sig_type=std_logic lab=VDD}
-T {tap: stage 4 inverted, first rise nine stage delays after RUN} 2430 245 0 0 0.2 0.2 {}
+T {complement for the detector flops} 2430 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 400 0 0 {name=MTAPNN l=0.13u w=0.74u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 370 2 0 {name=l303 sig_type=std_logic lab=NT}
-C {lab_pin.sym} 2380 400 0 0 {name=l304 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2420 370 2 0 {name=l303 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2380 400 0 0 {name=l304 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 2420 430 2 0 {name=l305 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2420 400 2 0 {name=l306 sig_type=std_logic lab=VSS}

@@ -9,11 +9,13 @@ xenable en en_src vdd 0 sg13g2_buf_2
 vforce force 0 0
 
 * the bench drives pr4 and nr4, the ring nodes behind the taps, with one
-* rising edge a trial each; each tap comes from two inverters, as in the core
-xptb ptb pr4 vdd 0 sg13g2_inv_1
-xpt pt ptb vdd 0 sg13g2_inv_1
-xntb ntb nr4 vdd 0 sg13g2_inv_1
-xnt nt ntb vdd 0 sg13g2_inv_1
+* rising edge a trial each; each tap is three inverters, as in the core
+xpta pta pr4 vdd 0 sg13g2_inv_1
+xpt pt pta vdd 0 sg13g2_inv_1
+xptb ptb pt vdd 0 sg13g2_inv_1
+xnta nta nr4 vdd 0 sg13g2_inv_1
+xnt nt nta vdd 0 sg13g2_inv_1
+xntb ntb nt vdd 0 sg13g2_inv_1
 
 xdecide vdd 0 en force pt ptb nt ntb enb run done dec loop vco_decide
 
