@@ -8,7 +8,7 @@ GDS = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_core.gds"
 PNG = sys.argv[2] if len(sys.argv) > 2 else "doc/vco_core_layout.png"
 
 # drawn layers only; the kit's marker layers hide the devices
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (10, 0), (19, 0), (29, 0), (30, 0), (31, 0), (14, 0), (128, 0), (36, 0)}
 
 view = lay.LayoutView()
 view.load_layout(GDS, True)
@@ -21,4 +21,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(PNG, 1400, 760)
+# the image keeps the cell's proportions, 640 pixels on its longer side
+box = view.active_cellview().cell.dbbox()
+scale = 640 / max(box.width(), box.height())
+view.save_image(PNG, round(box.width() * scale), round(box.height() * scale))

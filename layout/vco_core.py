@@ -12,26 +12,27 @@ OUT = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vco_core.gds"
 layout = db.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
-top = layout.create_cell("vco_core")
 
 LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "psd": (14, 0), "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0), "topvia1": (125, 0), "tm1": (126, 0),
+    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2),
 }
 layer = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 pcells = {}
+cell = None  # the cell being drawn
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    cell.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def place(kind, x, y, rotation=0, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", params)
-    top.insert(db.DCellInstArray(pcells[key].cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
+    cell.insert(db.DCellInstArray(pcells[key].cell_index(), db.DCplxTrans(1, rotation, False, x, y)))
 
 
 class Mos:
@@ -45,34 +46,18 @@ class Mos:
         self.bottom, self.top = y, y + w
 
 
-def nmos(w, l, x, top_edge):
-    return Mos("nmos", w, l, x, top_edge - w)
-
-
-def pmos(w, l, x, bottom_edge):
-    return Mos("pmos", w, l, x, bottom_edge)
-
-
 def strip(x, y1, y2):
     box("m1", x - 0.08, y1, x + 0.08, y2)
-
-
-def wire(name, x1, y1, x2, y2, width):
-    half = width / 2
-    if abs(x1 - x2) < 1e-6:
-        box(name, x1 - half, y1, x2 + half, y2)
-    else:
-        box(name, x1, y1 - half, x2, y2 + half)
-
-
-def m1(x1, y1, x2, y2, width=0.2):
-    wire("m1", x1, y1, x2, y2, width)
 
 
 def square(name, x1, y1, x2, y2, width):
     # square ends, so that a bend keeps its full width
     half = width / 2
     box(name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def m1(x1, y1, x2, y2, width=0.2):
+    square("m1", x1, y1, x2, y2, width)
 
 
 def m2(x1, y1, x2, y2, width=0.24):
@@ -92,261 +77,267 @@ def contact(x, y, jog_to=None):
     box("cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     box("poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
     if jog_to is not None:
-        box("poly", min(x, jog_to), y - 0.15, max(x, jog_to) + 0.065, y + 0.15)
+        box("poly", min(x, jog_to), y - 0.15, max(x, jog_to), y + 0.15)
     pad1(x, y)
 
 
-def gate_to(device, y, pad_x=None):
+def gate_to(device, y):
     # extend the gate poly from the active to y and land a contact there
-    edge = device.top + 0.18 if y > device.top else device.bottom - 0.18
+    edge = device.top if y > device.top else device.bottom
     box("poly", device.gate - device.l / 2, edge, device.gate + device.l / 2, y)
-    if pad_x is None:
-        contact(device.gate, y)
-    else:
-        box("poly", pad_x - 0.15, y - 0.15, device.gate + device.l / 2, y + 0.15)
-        contact(pad_x, y)
+    contact(device.gate, y)
 
 
-def via1(x, y):
-    box("via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    pad1(x, y)
-    box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-
-
-def via2(x, y):
-    box("via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-    box("m2", x - 0.145, y - 0.145, x + 0.145, y + 0.145)
-    box("m3", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
-
-
-def stack(x, y):
-    via1(x, y)
-    via2(x, y)
-    box("m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+def stack(x, y, low=1, high=2):
+    # vias from metal low up to metal high; the top lands on a wire, the pads
+    # between are big enough for the area rules
+    for k in range(low, high + 1):
+        half = 0.145 if k == high else 0.2
+        if k == 1:
+            pad1(x, y)
+        else:
+            box(f"m{k}", x - half, y - half, x + half, y + half)
+        if k < high:
+            box(f"via{k}", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
 
 def label(name, net, x, y, half=0.1):
-    pin = name + "pin"
-    box(pin, x - half, y - half, x + half, y + half)
-    top.shapes(layer[pin]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
+    box(name, x - half, y - half, x + half, y + half)
+    box(name + "pin", x - half, y - half, x + half, y + half)
+    cell.shapes(layer[name + "pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
 
-# Metal3 buses at the left edge, ring bands above the bias band
-LEFT = -5.0
-BUS_VDD, BUS_VSS, BUS_NBIAS, BUS_EN, BUS_ENB, BUS_RUN = -4.0, -3.2, -2.4, -1.6, -0.8, -0.1
-LINE_DP, LINE_DN = 2.9, 4.6
-RESISTOR_X = 1.0
-STAGES = [5.5, 9.4, 12.09, 15.99, 18.68]
-BUFFERS = [22.6, 24.01]
-RING_WIDTH = 25.5
-YB = 4.2
-BAND_N = YB + 3.1
-BAND_P = BAND_N + 7.3
-
-# rows of a ring band, from the bottom of its pmos row
-ROW = 3.9
-GAP = 1.5
-Y_GATE, Y_RUN, Y_WRAP, Y_TAP, Y_BIAS = -0.55, -1.1, -0.36, 0.7, 1.35
-Y_NBIAS = -GAP - 0.85
-RAIL_VSS, RAIL_VDD = -GAP - 1.8, 2.2
+# ---------------------------------------------------------------- one ring band
+# Local y grows away from the input pair: VDD rail, pmos row, wiring gap, nmos
+# row, VSS rail. The band is drawn once and placed twice, the N ring mirrored.
+XL = -13.5                                        # left edge; the supply and RUN buses
+BUS_VDD, BUS_VSS, BUS_RUN = XL + 0.4, XL + 1.2, XL + 2.0
+Y_VDD, P_TOP, N_BOT, Y_VSS = 0.5, 9.6, 12.6, 15.7
+Y_DP, Y_AUX, Y_SIG, Y_MP = 10.2, 10.8, 11.4, 12.0  # gap tracks: dp, run and tap, ring, mp
+XR1 = XL + 3.0                                    # RUN buffer, loads, stages, tap
+XLOAD = XR1 + 3.0
+STAGES = [XLOAD + 5.8 + d for d in (0.0, 4.0, 7.3, 10.6, 13.9)]
+TAPS = [STAGES[4] + 3.2, STAGES[4] + 5.1, STAGES[4] + 6.5]
+XR = TAPS[2] + 1.8                                # right edge of the band
+BAND = 6.8                                        # distance of a band from the axis
 
 
-def ring_band(oy, out, outb, stub_x):
-    yp = oy + ROW
-    ntop = yp - GAP
-    y_gate, y_run, y_wrap, y_tap, y_bias = yp + Y_GATE, yp + Y_RUN, yp + Y_WRAP, yp + Y_TAP, yp + Y_BIAS
-    rail_vss, rail_vdd = yp + RAIL_VSS, yp + RAIL_VDD
+def pmos(w, l, x):
+    return Mos("pmos", w, l, x, P_TOP - w)
 
-    # substrate and well taps, the well and one implant over the pmos row
-    place("ptap1", LEFT + 0.4, rail_vss - 0.5, w=f"{RING_WIDTH - LEFT - 0.4:.2f}u", l="1u")
-    place("ntap1", LEFT + 0.4, rail_vdd - 0.5, w=f"{RING_WIDTH - LEFT - 0.4:.2f}u", l="1u")
-    box("nwell", LEFT + 0.16, yp - 0.31, RING_WIDTH + 0.24, rail_vdd + 0.74)
-    box("psd", -0.18, yp - 0.3, BUFFERS[-1] + 0.99, yp + 1.42)
-    stack(BUS_VSS, rail_vss)
-    stack(BUS_VDD, rail_vdd)
 
-    # diode load, park switch and bleed
-    load = pmos(1, 1, 0.0, yp)
-    park = pmos(0.3, 0.13, 2.1, yp)
-    bleed = nmos(0.5, 4, 0.0, ntop)
-    strip(load.left, load.top, rail_vdd)
-    strip(park.right, park.top, rail_vdd)
-    strip(bleed.left, rail_vss, bleed.bottom)
-    gate_to(load, y_bias)
-    strip(load.right, load.top, y_bias + 0.17)
-    strip(park.left, park.top, y_bias + 0.17)
-    m1(load.gate, y_bias, park.left + 0.08, y_bias, 0.34)
-    via1(park.left, y_bias)
-    gate_to(park, y_gate)
-    via1(park.gate, y_gate)
-    m2(BUS_EN, y_gate, park.gate, y_gate)
-    via2(BUS_EN, y_gate)
-    y_nbias = yp + Y_NBIAS
-    gate_to(bleed, y_nbias)
-    via1(bleed.gate, y_nbias)
-    m2(BUS_NBIAS, y_nbias, bleed.gate, y_nbias)
-    via2(BUS_NBIAS, y_nbias)
-    strip(bleed.right, bleed.top, y_bias)
-    via1(bleed.right, y_bias)
-    m2(park.left, y_bias, STAGES[-1] + 0.84, y_bias)
-    via2(stub_x, y_bias)
+def nmos(w, l, x):
+    return Mos("nmos", w, l, x, N_BOT)
 
-    # five current-starved stages, the loop closed on Metal3
-    outputs = []
+
+def to_vdd(device):
+    strip(device.left, Y_VDD, device.bottom)
+
+
+def to_vss(device):
+    strip(device.left, device.top, Y_VSS)
+
+
+def inverter(x, wp, wn, l, y_in):
+    # pmos over nmos on one gate; the input lands left of it at y_in
+    up, down = pmos(wp, l, x), nmos(wn, l, x)
+    to_vdd(up)
+    to_vss(down)
+    box("poly", up.gate - l / 2, P_TOP, up.gate + l / 2, N_BOT)
+    contact(x - 0.25, y_in, jog_to=up.gate + l / 2)
+    strip(up.right, P_TOP - 0.1, N_BOT + 0.1)
+    return x - 0.25, up.right
+
+
+def ring_band():
+    # rails and wells
+    place("ntap1", XL, 0.0, w=f"{XR - XL:.2f}u", l="1u")
+    place("ptap1", XL, Y_VSS - 0.5, w=f"{XR - XL:.2f}u", l="1u")
+    box("nwell", XL - 0.31, -0.31, XR + 0.31, P_TOP + 0.31)
+    box("psd", XR1 - 0.3, 1.3, TAPS[2] + 1.2, P_TOP + 0.3)
+    stack(BUS_VDD, Y_VDD, 1, 3)
+    stack(BUS_VSS, Y_VSS, 1, 3)
+
+    # RUN buffer: RUN from its bus, the ring's own run signal out on Metal2
+    pad, runb = inverter(XR1, 0.6, 0.4, 0.13, Y_AUX)
+    stack(pad, Y_AUX)
+    m2(BUS_RUN, Y_AUX, pad, Y_AUX)
+    stack(BUS_RUN, Y_AUX, 2, 3)
+    pad, run = inverter(XR1 + 1.5, 1.0, 0.5, 0.13, Y_SIG)
+    m1(runb, Y_SIG, pad, Y_SIG)
+    stack(run, Y_AUX)
+
+    # diode load and its copy into the nmos diode
+    load, copy = pmos(8, 0.5, XLOAD), pmos(8, 0.5, XLOAD + 1.5)
+    diode = nmos(2, 1, XLOAD + 2.1)
+    for device in (load, copy):
+        to_vdd(device)
+        gate_to(device, Y_DP)
+        stack(device.gate, Y_DP)
+    to_vss(diode)
+    strip(load.right, P_TOP, Y_DP)
+    m1(load.gate, Y_DP, load.right, Y_DP)
+    strip(copy.right, P_TOP, Y_MP)
+    gate_to(diode, Y_MP)
+    strip(diode.right, Y_MP, N_BOT)
+    m1(copy.right, Y_MP, diode.right, Y_MP)
+    stack(diode.gate, Y_MP)
+
+    # five starved stages; stage 1 a NAND with run
+    outputs, inputs = [], []
     for k, x0 in enumerate(STAGES, start=1):
-        starve = pmos(1, 1, x0, yp)
-        switch = pmos(1, 0.13, x0 + 1.38, yp)
-        pull = nmos(0.3, 0.13, x0 + 1.38, ntop)
-        strip(starve.left, starve.top, rail_vdd)
-        gate_to(starve, y_bias)
-        via1(starve.gate, y_bias)
-        box("poly", switch.gate - 0.065, ntop, switch.gate + 0.065, yp)
-        contact(x0 + 1.45, y_gate, jog_to=switch.gate)
-        strip(switch.right, ntop - 0.3, yp)
+        starve, switch = pmos(8, 0.5, x0), pmos(0.6, 0.35, x0 + 1.5)
+        pull = nmos(0.4, 0.35, x0 + 1.5)
+        foot = nmos(2, 1, x0 - (1.71 if k == 1 else 0.45))
+        to_vdd(starve)
+        to_vss(foot)
+        gate_to(starve, Y_DP)
+        stack(starve.gate, Y_DP)
+        gate_to(foot, Y_MP)
+        stack(foot.gate, Y_MP)
+        box("m1", starve.right - 0.08, P_TOP - 0.6, switch.left + 0.08, P_TOP)
+        box("poly", switch.gate - 0.175, P_TOP, switch.gate + 0.175, N_BOT)
+        contact(x0 + 1.55, Y_SIG, jog_to=switch.gate)
+        strip(switch.right, P_TOP - 0.6, N_BOT + 0.4)
         if k == 1:
-            stop = nmos(0.3, 0.13, x0, ntop)
-            strip(stop.left, rail_vss, stop.bottom)
-            m1(stop.right - 0.08, ntop - 0.15, pull.left + 0.08, ntop - 0.15, 0.3)
-            gate_to(stop, y_run)
-            via1(stop.gate, y_run)
+            stop = nmos(0.4, 0.35, x0 + 0.22)
+            box("m1", foot.right - 0.08, N_BOT, stop.left + 0.08, N_BOT + 0.4)
+            box("m1", stop.right - 0.08, N_BOT, pull.left + 0.08, N_BOT + 0.4)
+            gate_to(stop, Y_AUX)
+            stack(stop.gate, Y_AUX)
+            reset = pmos(0.3, 0.13, x0 + 2.9)
+            box("m1", switch.right - 0.08, P_TOP - 0.3, reset.left + 0.08, P_TOP)
+            strip(reset.right, Y_VDD, reset.bottom)
+            gate_to(reset, Y_AUX)
+            stack(reset.gate, Y_AUX)
+            m2(run, Y_AUX, reset.gate, Y_AUX)
         else:
-            strip(pull.left, rail_vss, pull.bottom)
-        if k in (1, 3, 5):
-            reset = pmos(0.3, 0.13, x0 + 2.59, yp)
-            m1(switch.right - 0.08, yp + 0.15, reset.left + 0.08, yp + 0.15, 0.3)
-            strip(reset.right, reset.top, rail_vdd)
-            gate_to(reset, y_run)
-            via1(reset.gate, y_run)
-        outputs.append((switch.right, x0 + 1.45))
-    for (source, _), (_, target) in zip(outputs[:-1], outputs[1:]):
-        m1(source - 0.08, y_gate, target, y_gate)
-    # RUN comes in from the left in each band, so that both rings see the same
-    # wiring; a line between the bands loaded one ring's tap node more, which
-    # flipped a forced decision at 0.39 mV
-    m2(BUS_RUN, y_run, STAGES[4] + 2.995, y_run)
-    via2(BUS_RUN, y_run)
-    last, first = outputs[4][0], outputs[0][1]
-    box("m1", last - 0.145, y_wrap - 0.17, last + 0.145, y_wrap + 0.17)
-    stack(last, y_wrap)
-    stack(first, y_gate)
-    m3(first, y_gate, first, y_wrap)
-    m3(first, y_wrap, last, y_wrap)
+            box("m1", foot.right - 0.08, N_BOT, pull.left + 0.08, N_BOT + 0.4)
+        outputs.append(switch.right)
+        inputs.append(x0 + 1.55)
+    for k in range(4):
+        m1(outputs[k], Y_SIG, inputs[k + 1], Y_SIG)
+    m2(load.gate, Y_DP, STAGES[4] + 0.59, Y_DP)
+    m2(copy.right, Y_MP, STAGES[4] - 0.45 + 0.84, Y_MP)
+    # the loop closes on Metal3
+    stack(outputs[4], Y_SIG, 1, 3)
+    stack(inputs[0], Y_SIG, 1, 3)
+    m3(inputs[0], Y_SIG, outputs[4], Y_SIG)
 
-    # tap buffers: two inverters on the fourth stage, fed over the pmos row
-    tap = outputs[3][0]
-    box("m1", tap - 0.145, y_tap - 0.17, tap + 0.145, y_tap + 0.17)
-    stack(tap, y_tap)
-    previous = None
-    for x, net in zip(BUFFERS, (outb, out)):
-        up = pmos(1.12, 0.13, x, yp)
-        down = nmos(0.74, 0.13, x, ntop)
-        strip(up.left, up.top, rail_vdd)
-        strip(down.left, rail_vss, down.bottom)
-        box("poly", up.gate - 0.065, ntop, up.gate + 0.065, yp)
-        contact(x + 0.07, y_gate, jog_to=up.gate)
-        strip(up.right, ntop, yp)
-        if previous is None:
-            stack(x + 0.07, y_gate)
-            m3(tap, y_tap, x + 0.07, y_tap)
-            m3(x + 0.07, y_tap, x + 0.07, y_gate)
-        else:
-            m1(previous - 0.08, y_gate, x + 0.07, y_gate)
-        label("m1", net, up.right, yp - 0.15, 0.08)
-        previous = up.right
+    # three inverters tap the fourth stage
+    pad, tap_a = inverter(TAPS[0], 1.2, 0.8, 0.5, Y_AUX)
+    stack(outputs[3], Y_AUX)
+    stack(pad, Y_AUX)
+    m2(outputs[3], Y_AUX, pad, Y_AUX)
+    pad, outb = inverter(TAPS[1], 1.12, 0.74, 0.13, Y_SIG)
+    m1(tap_a, Y_SIG, pad, Y_SIG)
+    pad, out = inverter(TAPS[2], 1.12, 0.74, 0.13, Y_SIG)
+    m1(outb, Y_SIG, pad, Y_SIG)
+
+    # decaps above the rows: dp to VDD, mp to VSS; each top plate comes down
+    # through a Metal5 island onto its own track
+    place("cmim", -3.0, 1.0, w="6u", l="6u")
+    stack(-2.5, Y_VDD, 1, 5)
+    box("tm1", -0.82, 6.0, 0.82, Y_DP + 0.82)
+    place("cmim", 4.0, 9.9, w="6u", l="6u")
+    stack(4.5, Y_VSS, 1, 5)
+    box("tm1", 9.0, Y_MP - 0.82, 12.32, Y_MP + 0.82)
+    for x, y in ((0.0, Y_DP), (11.5, Y_MP)):
+        stack(x, y, 2, 5)
+        box("m5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
+        box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    return outb, out
 
 
-ring_band(BAND_P, "PT", "PTB", LINE_DP)
-ring_band(BAND_N, "NT", "NTB", LINE_DN)
+# ---------------------------------------------------------------- the pair
+# 16 fingers in one row on the axis, ABBABAAB twice: each B finger is an A
+# finger turned by 180 degrees, so that the row turned about the centre swaps
+# INP with INN and dp with dn. A fingers take INP below dp above the row.
+G, D, T = 3.3, 3.9, 4.5
+PITCH = 1.45
+PATTERN = "ABBABAAB" * 2
+SLOT = [(k - 7.5) * PITCH for k in range(16)]
+EDGE = SLOT[15] + 0.75
 
-# bias band with the mirror, the tail and the input pair
-y1, y2, y3, y4, y5 = YB + 0.35, YB + 0.85, YB + 1.35, YB + 1.85, YB + 2.35
-rail = YB - 2.4
-place("ptap1", LEFT + 0.4, YB - 2.9, w="22.6u", l="1u")
-stack(BUS_VSS, rail)
 
-reference = nmos(1, 1, 0.0, YB)
-off = nmos(0.3, 0.13, 2.1, YB)
-tail_left = nmos(1, 1, 3.4, YB)
-tail_right = nmos(1, 1, 15.2, YB)
-for device in (reference, off, tail_left, tail_right):
-    strip(device.left, rail, device.bottom)
-gate_to(reference, y1)
-strip(reference.right, reference.top, y5)
-m1(reference.gate, y1, reference.right + 0.08, y1, 0.34)
-via1(reference.right, y5)
-gate_to(off, y1, pad_x=off.x + 0.07)
-via1(off.x + 0.07, y1)
-m2(BUS_ENB, y1, off.x + 0.07, y1)
-via2(BUS_ENB, y1)
-strip(off.right, off.top, y5)
-via1(off.right, y5)
-for device in (tail_left, tail_right):
-    gate_to(device, y1)
-    strip(device.gate, y1, y5)
-    via1(device.gate, y5)
-    strip(device.right, YB - 1.67, device.bottom)
-    via1(device.right, YB - 1.5)
-m2(tail_left.right, YB - 1.5, tail_right.right, YB - 1.5)
-m2(BUS_NBIAS, y5, RESISTOR_X + 38.3, y5)
-via2(BUS_NBIAS, y5)
+def finger():
+    place("nmos", -0.59, -2.5, w="5u", l="0.5u", ng="1")
+    box("poly", -0.25, 2.5, 0.25, G)
+    contact(0.0, G)
+    stack(0.0, G)
+    strip(0.44, 2.5, D)
+    stack(0.44, D)
+    strip(-0.44, -T, T)
+    stack(-0.44, T)
+    stack(-0.44, -T)
 
-# input pair A B B A between shorted dummies, the sources on one bar
-pair = [nmos(1, 0.5, x, YB) for x in (5.6, 7.18, 8.76, 10.34, 11.92, 13.5)]
-for dummy in (pair[0], pair[5]):
-    box("m1", dummy.x + 0.07, rail, dummy.x + 1.11, dummy.bottom - 0.2)
-    strip(dummy.left, rail, dummy.bottom)
-    strip(dummy.right, rail, dummy.bottom)
-    gate_to(dummy, YB - 1.35)
-for device, gate_y, drain_y in zip(pair[1:5], (y1, y2, y2, y1), (y3, y4, y4, y3)):
-    strip(device.left, YB - 1.6, device.bottom)
-    gate_to(device, gate_y)
-    via1(device.gate, gate_y)
-    strip(device.right, device.top, drain_y + 0.17)
-    via1(device.right, drain_y)
-m1(pair[1].left - 0.08, YB - 1.5, pair[4].left + 0.08, YB - 1.5)
-via1(9.7, YB - 1.5)
-m2(pair[1].gate, y1, pair[4].gate, y1)
-m2(pair[2].gate, y2, pair[3].gate, y2)
-m2(LINE_DP, y3, pair[4].right, y3)
-m2(LINE_DN, y4, pair[3].right, y4)
-via2(LINE_DP, y3)
-via2(LINE_DN, y4)
-label("m2", "INP", 10.0, y1)
-label("m2", "INN", 9.5, y2)
 
-# reference switch in its own well, and the rhigh resistor along the bottom
-switch = pmos(1, 0.13, -3.2, -0.5)
-place("ntap1", -5.0, -0.5, w="1u", l="1u")
-box("nwell", -5.24, -0.85, -2.0, 0.85)
-via1(-4.5, 0.0)
-m2(-4.5, 0.0, BUS_VDD, 0.0)
-via2(BUS_VDD, 0.0)
-gate_to(switch, -0.9)
-via1(switch.gate, -0.9)
-m2(switch.gate, -0.9, BUS_ENB, -0.9)
-via2(BUS_ENB, -0.9)
-label("m1", "VREFP", switch.left, 0.0, 0.08)
-place("rhigh", RESISTOR_X, 0.5, rotation=270, w="0.5u", l="38u", b="0")
-m1(switch.right - 0.08, 0.25, RESISTOR_X - 0.15, 0.25, 0.3)
-via1(RESISTOR_X + 38.3, 0.25)
-m2(RESISTOR_X + 38.3, 0.25, RESISTOR_X + 38.3, y5)
+top = layout.create_cell("vco_core")
+band = layout.create_cell("vco_ring")
+unit = layout.create_cell("vco_pair_finger")
+cell = band
+PTB_X, PT_X = ring_band()
+cell = unit
+finger()
+cell = top
 
-# buses and ports
-top_n, top_p = BAND_N + ROW, BAND_P + ROW
-m3(BUS_VDD, 0.0, BUS_VDD, top_p + RAIL_VDD)
-m3(BUS_VSS, rail, BUS_VSS, top_p + RAIL_VSS)
-m3(BUS_NBIAS, y5, BUS_NBIAS, top_p + Y_NBIAS)
-m3(BUS_EN, top_n + Y_GATE, BUS_EN, top_p + Y_GATE)
-m3(BUS_ENB, -0.9, BUS_ENB, y1)
-# dp and dn rise at the left, clear of the Metal3 loop wires
-m3(LINE_DP, y3, LINE_DP, top_p + Y_BIAS)
-m3(LINE_DN, y4, LINE_DN, top_n + Y_BIAS)
-m3(BUS_RUN, top_n + Y_RUN, BUS_RUN, top_p + Y_RUN)
-label("m3", "VDD", BUS_VDD, top_n + 1.0)
-label("m3", "VSS", BUS_VSS, top_n - 1.0)
-label("m3", "EN", BUS_EN, top_n + 1.0)
-label("m3", "ENB", BUS_ENB, 2.0)
-label("m3", "RUN", BUS_RUN, top_n + 1.0)
+top.insert(db.DCellInstArray(band.cell_index(), db.DCplxTrans(1, 0, False, 0, BAND)))
+top.insert(db.DCellInstArray(band.cell_index(), db.DCplxTrans(1, 0, True, 0, -BAND)))
+for x, kind in zip(SLOT, PATTERN):
+    top.insert(db.DCellInstArray(unit.cell_index(), db.DCplxTrans(1, 0 if kind == "A" else 180, False, x, 0)))
+for y in (G, D, -G, -D):
+    m2(-EDGE, y, EDGE, y)
+
+# dp and dn rise on Metal3 at the centre into their bands
+for sign in (1, -1):
+    stack(0.0, sign * D, 2, 3)
+    m3(0.0, sign * D, 0.0, sign * (BAND + Y_DP))
+
+# tail (four in parallel) and reference diode right of the pair, on the axis
+TAILS = [12.4 + 2.1 * k for k in range(4)]
+XREF = 12.4 + 2.1 * 4
+Y_RAIL, Y_NBIAS = 5.4, 1.3
+for y in (Y_RAIL, -Y_RAIL):
+    place("ptap1", XL, y - 0.5, w=f"{XREF + 2.2 - XL:.2f}u", l="1u")
+    stack(BUS_VSS, y, 1, 3)
+for x in TAILS + [XREF]:
+    device = Mos("nmos", 1, 1, x, -0.5)
+    strip(device.left, -Y_RAIL, Y_RAIL)
+    gate_to(device, Y_NBIAS)
+    if x == XREF:
+        strip(device.right, device.top, Y_NBIAS)
+        m1(device.gate, Y_NBIAS, device.right, Y_NBIAS)
+        stack(device.right, Y_NBIAS)
+    else:
+        stack(device.gate, Y_NBIAS)
+        strip(device.right, -T, T)
+        stack(device.right, T)
+        stack(device.right, -T)
+for y in (T, -T):
+    m2(-EDGE, y, TAILS[3] + 1.53, y)
+
+# rhigh along the right edge: VREFP at the top, nbias at the bottom
+XRES = 24.0
+place("rhigh", XRES, -19.0, w="0.5u", l="38u", b="0")
+m2(TAILS[0] + 0.84, Y_NBIAS, 23.2, Y_NBIAS)
+m2(23.2, Y_NBIAS, 23.2, -19.28)
+m2(23.2, -19.28, XRES + 0.25, -19.28)
+stack(XRES + 0.25, -19.28)
+label("m1", "VREFP", XRES + 0.25, 19.28, 0.08)
+
+# buses and ports; each band's rails meet the others only on the buses
+m3(BUS_VDD, BAND + Y_VDD, BUS_VDD, -BAND - Y_VDD, 0.4)
+m3(BUS_VSS, BAND + Y_VSS, BUS_VSS, -BAND - Y_VSS, 0.4)
+m3(BUS_RUN, BAND + Y_AUX, BUS_RUN, -BAND - Y_AUX, 0.4)
+label("m3", "VDD", BUS_VDD, 0.0)
+label("m3", "VSS", BUS_VSS, 0.0)
+label("m3", "RUN", BUS_RUN, 0.0)
+label("m2", "INP", 0.0, G)
+label("m2", "INN", 0.0, -G)
+y_out = (P_TOP + N_BOT) / 2
+for sign, names in ((1, ("PTB", "PT")), (-1, ("NTB", "NT"))):
+    for x, net in zip((PTB_X, PT_X), names):
+        label("m1", net, x, sign * (BAND + y_out), 0.08)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
 layout.write(OUT)

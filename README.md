@@ -92,20 +92,20 @@ The rest of the time is the transistor simulation itself. An offset deck takes 8
 
 ## Comparator core layout
 
-The comparator is two leaf cells. vco_core holds the input pair, the bias, the tail, the diode loads with their bleed and park devices, and both five-stage current-starved rings with their tap buffers. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide (dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells) stays schematic, and spice/vco_comparator.spice joins the two.
+The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide (dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells) stays schematic, and spice/vco_comparator.spice joins the two.
 
-The rings are drawn by one function placed twice, so ring N is a translated copy of ring P, stage beside stage, with its load, bleed, park device and tap buffers. RUN enters each band from the left, so the two rings see the same wiring. The input pair is drawn as two 1 um fingers a side in A B B A order between shorted dummies, with the mirror and the tail in the same band, and the rhigh reference resistor runs along the bottom.
+One band cell holds a ring with its RUN buffer, its diode load, copy and nmos diode, its two decaps (over the rows, on Metal5 and TopMetal1) and its own VDD and VSS rails. It is placed above the axis for ring P and mirrored below it for ring N, so the two rings are the same wiring. The rails of the bands and the pair's own substrate rails meet only on the Metal3 buses at the left edge, which carry the VDD, VSS and RUN pins. The input pair lies on the axis between the bands: 16 fingers of 5/0.5 um in the order ABBABAAB ABBABAAB (common centroid), each B finger an A finger turned by 180 degrees, so that the row turned about its centre swaps INP with INN and dp with dn; dp and dn each rise on Metal3 at the centre into their band. The tail (four 1/1 um devices) and the bias diode sit right of the pair on the axis, and the rhigh resistor runs up the right edge.
 
 ![vco_core layout](doc/vco_core_layout.png)
 
 | Item | Figure |
 |---|---|
-| area | 1010 um2 (budget 2,500 um2) |
+| area | 1795 um2, 38.5 x 46.6 um (budget 2,500 um2) |
 | DRC (kit KLayout deck, one thread) | no violation |
-| LVS (Magic and Netgen) | 60 devices and 12 ports match |
-| extracted wiring, capacitance only | 65.5 fF in all |
-| ring nodes, ring P / ring N | 1.03 to 2.39 fF a node, equal to about 0.01 fF |
-| dp / dn | 10.2 / 10.0 fF |
+| LVS (Magic and Netgen) | 79 devices and 10 ports match |
+| extracted wiring, capacitance only | 152.4 fF in all |
+| ring nodes, ring P / ring N | 0.14 to 3.28 fF a node, equal to within 0.005 fF |
+| dp / dn | 28.240 / 28.244 fF (0.012 %) |
 
 Every bench of signoff/echelon_eye.toml simulates the extracted vco_core in place of its schematic, and the schematic carries no estimated wire loads for it. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of the drawn core and holds the comparator bench on it to 120 ns and 0 errors. Its two rows stay open in signoff/pending because vco_decide is not drawn, and their items core_decision_time/schematic and core_errors/schematic hold the figures, simulated with the extracted vco_core beside the schematic vco_decide.
 

@@ -117,6 +117,6 @@ The plots are made by `scripts/datasheet_plots.py` from the model bench's record
 
 ## Comparator core layout
 
-The comparator core (input pair, bias, both rings and their tap buffers) is drawn by `layout/vco_core.py` in 1010 um2. The two rings are translated copies, stage beside stage, and the input pair is interdigitated between dummies. DRC (kit deck) is clean, LVS matches 60 devices, and the extracted wiring adds 65.5 fF.
+The comparator core (reference, bias, input pair, loads and mirrors, decaps, RUN buffers, both rings and their tap buffers) is drawn by `layout/vco_core.py` in 1795 um2 (38.5 x 46.6 um). Ring N is the mirrored copy of ring P, each with its own rails and RUN buffer, and the 16-finger input pair lies between them in common centroid, turned-copy symmetric, so that dp and dn extract at 28.240 and 28.244 fF. DRC (kit deck) is clean, LVS matches 79 devices and 10 ports, and the extracted wiring adds 152.4 fF.
 
 ![vco_core layout](vco_core_layout.png)
