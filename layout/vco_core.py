@@ -107,7 +107,7 @@ def label(name, net, x, y, half=0.1):
     cell.shapes(layer[name + "pin"]).insert(db.DText(net, db.DTrans(db.DVector(x, y))))
 
 
-# ---------------------------------------------------------------- one ring band
+# one ring band
 # Local y grows away from the input pair: VDD rail, pmos row, wiring gap, nmos
 # row, VSS rail. The band is drawn once and placed twice, the N ring mirrored.
 XL = -13.5                                        # left edge; the supply and RUN buses
@@ -229,10 +229,10 @@ def ring_band():
     stack(outputs[3], Y_AUX)
     stack(pad, Y_AUX)
     m2(outputs[3], Y_AUX, pad, Y_AUX)
-    pad, outb = inverter(TAPS[1], 1.12, 0.74, 0.13, Y_SIG)
+    pad, tap = inverter(TAPS[1], 1.12, 0.74, 0.13, Y_SIG)
     m1(tap_a, Y_SIG, pad, Y_SIG)
-    pad, out = inverter(TAPS[2], 1.12, 0.74, 0.13, Y_SIG)
-    m1(outb, Y_SIG, pad, Y_SIG)
+    pad, complement = inverter(TAPS[2], 1.12, 0.74, 0.13, Y_SIG)
+    m1(tap, Y_SIG, pad, Y_SIG)
 
     # decaps above the rows: dp to VDD, mp to VSS; each top plate comes down
     # through a Metal5 island onto its own track
@@ -246,10 +246,10 @@ def ring_band():
         stack(x, y, 2, 5)
         box("m5", x - 0.5, y - 0.5, x + 0.5, y + 0.5)
         box("topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    return outb, out
+    return tap, complement
 
 
-# ---------------------------------------------------------------- the pair
+# the pair
 # 16 fingers in one row on the axis, ABBABAAB twice: each B finger is an A
 # finger turned by 180 degrees, so that the row turned about the centre swaps
 # INP with INN and dp with dn. A fingers take INP below dp above the row.
@@ -276,7 +276,7 @@ top = layout.create_cell("vco_core")
 band = layout.create_cell("vco_ring")
 unit = layout.create_cell("vco_pair_finger")
 cell = band
-PTB_X, PT_X = ring_band()
+PT_X, PTB_X = ring_band()
 cell = unit
 finger()
 cell = top
@@ -335,8 +335,8 @@ label("m3", "RUN", BUS_RUN, 0.0)
 label("m2", "INP", 0.0, G)
 label("m2", "INN", 0.0, -G)
 y_out = (P_TOP + N_BOT) / 2
-for sign, names in ((1, ("PTB", "PT")), (-1, ("NTB", "NT"))):
-    for x, net in zip((PTB_X, PT_X), names):
+for sign, names in ((1, ("PT", "PTB")), (-1, ("NT", "NTB"))):
+    for x, net in zip((PT_X, PTB_X), names):
         label("m1", net, x, sign * (BAND + y_out), 0.08)
 
 os.makedirs(os.path.dirname(OUT) or ".", exist_ok=True)
