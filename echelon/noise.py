@@ -87,6 +87,22 @@ def loop_jitter_s(loop, rise, fall, up, down):
     return math.hypot(edge_jitter_s(up[0], up[1], rising), edge_jitter_s(down[0], down[1], loop - rising))
 
 
+def edge_psd(spectrum, gm, loop, delay, thermal, what):
+    """Mean current noise density of an edge (A^2/Hz) from 1/(2 loop) to 1/(2 delay).
+
+    thermal is 4kT. The edge's noise is its starve transistor's, which the
+    switch in series passes on as a cascode would. A channel noise factor of
+    1/2 lies below any transistor's, so a density under that floor of the
+    starve's gm means .noise left the device silent.
+    """
+    psd = mean_density_squared(*spectrum, 1 / (2 * loop), 1 / (2 * delay))
+    floor = thermal / 2 * gm
+    if not psd >= floor:
+        raise NoiseError(f"the {what} makes too little noise in .noise: {psd:.3g} A^2/Hz against {floor:.3g} "
+                         f"from its starve transistor's gm")
+    return psd
+
+
 def input_referred_mv(jitter, lead_per_mv):
     """A time error referred to the input through the lead that one millivolt gives."""
     if not lead_per_mv > 0:
@@ -184,7 +200,7 @@ class Stage:
     starve: Device
     switch: Device
     pull_down: Device
-    down_starve: Device = None
+    down_starve: Device
 
     @property
     def input(self):
@@ -193,6 +209,10 @@ class Stage:
     @property
     def output(self):
         return self.switch.drain
+
+    @property
+    def down_rail(self):
+        return self.down_starve.gate
 
 
 def core_devices(netlist):
@@ -225,34 +245,42 @@ def pair_devices(devices):
     return tuple(pair)
 
 
-def ring_stage(devices, rail):
-    """A stage of the ring starved from rail: its pull-up starve transistor and
-    switch, and its pull-down switch, either to VSS or through a pull-down
-    starve transistor to VSS.
+def alike(devices, what):
+    """One of a ring's starve transistors stands for all, so they must match."""
+    if len({device.parameters for device in devices}) != 1:
+        raise bench.BenchError(f"the {what} differ: {[device.name for device in devices]}")
 
-    Every starve transistor of a ring must be alike, since one of them stands
-    for all.
+
+def ring_stage(devices, rail):
+    """A stage of the ring starved from rail: the pull-up starve transistor and
+    switch, and the pull-down switch above its own starve transistor to VSS.
+
+    The mirror copy on rail also has its source at VDD, but no switch hangs
+    from its drain, so it is not taken for a starve transistor.
     """
-    starves = [device for device in devices
-               if device.model == PMOS and device.gate == rail and device.source == "vdd" and device.drain != rail]
+    def pmos_switches(node):
+        return [device for device in devices if device.model == PMOS and device.source == node]
+
+    starves = [device for device in devices if device.model == PMOS and device.gate == rail
+               and device.source == "vdd" and pmos_switches(device.drain)]
     if not starves:
         raise bench.BenchError(f"no starve transistor on {rail}")
-    if len({device.parameters for device in starves}) != 1:
-        raise bench.BenchError(f"the starve transistors on {rail} differ: {[device.name for device in starves]}")
+    alike(starves, f"starve transistors on {rail}")
     for starve in starves:
-        for switch in devices:
-            if switch.model != PMOS or switch.source != starve.drain:
-                continue
+        for switch in pmos_switches(starve.drain):
             for pull_down in devices:
                 if pull_down.model != NMOS or pull_down.drain != switch.drain or pull_down.gate != switch.gate:
                     continue
-                if pull_down.source == "vss":
-                    return Stage(starve, switch, pull_down)
                 below = [device for device in devices if device.model == NMOS and device.drain == pull_down.source
                          and device.source == "vss"]
-                if len(below) == 1:
-                    return Stage(starve, switch, pull_down, below[0])
-    raise bench.BenchError(f"no ring stage on {rail} with a pull-down to VSS")
+                if len(below) != 1:
+                    continue
+                down_rail = below[0].gate
+                alike([device for device in devices if device.model == NMOS and device.gate == down_rail
+                       and device.source == "vss" and device.drain != down_rail],
+                      f"pull-down starve transistors on {down_rail}")
+                return Stage(starve, switch, pull_down, below[0])
+    raise bench.BenchError(f"no ring stage on {rail} with a pull-down through a starve transistor to VSS")
 
 
 # decks
@@ -265,8 +293,10 @@ def template_body(path, folder, params=None):
     return body.rstrip()
 
 
-def pair_noise(run, folder, pair):
-    """Input-referred density of the pair with its loads, tail and bias, and its operating point."""
+def pair_noise(run, folder, pair, stages):
+    """Input-referred density of the pair with its loads, tail and bias, and its
+    operating point, with the bias of each ring's pull-down starve transistors.
+    """
     inp, inn = pair
 
     def gm(fingers):
@@ -278,29 +308,35 @@ def pair_noise(run, folder, pair):
         "op",
         f"let dp_op_v = v(xcore.{inp[0].drain})",
         f"let dn_op_v = v(xcore.{inn[0].drain})",
+        f"let mp_op_v = v(xcore.{stages['p'].down_rail})",
+        f"let mn_op_v = v(xcore.{stages['n'].down_rail})",
         f"let inp_gm = {gm(inp)}",
         f"let inn_gm = {gm(inn)}",
-        "print dp_op_v dn_op_v inp_gm inn_gm",
+        "print dp_op_v dn_op_v mp_op_v mn_op_v inp_gm inn_gm",
         f"noise v(xcore.{inp[0].drain},xcore.{inn[0].drain}) vdiff dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
         "setplot noise1",
         "wrdata pair_input.txt inoise_spectrum",
         ".endc"])
     text = bench.assemble(run, "echelon-eye comparator noise, input pair", body)
-    found = ngspice.run(text, folder, "pair", wanted=["dp_op_v", "dn_op_v", "inp_gm", "inn_gm"])
+    found = ngspice.run(text, folder, "pair", wanted=["dp_op_v", "dn_op_v", "mp_op_v", "mn_op_v", "inp_gm", "inn_gm"])
     return found, read_spectrum(Path(folder) / "pair_input.txt")
 
 
-def edge_noise(run, folder, name, stage, gate_v, switch_v):
-    """Current and noise spectrum of a stage's pull-up path and pull-down at the switching point."""
-    body = "\n".join([
+def edge_deck(name, stage, up_gate_v, down_gate_v, switch_v):
+    """The body of a deck that biases a stage's pull-up path and pull-down at the
+    switching point, each switch fully on and each starve transistor at its own bias.
+    """
+    return "\n".join([
         "vsupply vdd 0 {vdd}",
-        f"vgate gate 0 dc {gate_v:.6g} ac 1",
-        "* pull-up: the starve transistor at the balanced starve bias and the switch fully on",
-        stage.starve.line("xup_starve", "up_middle", "gate", "vdd", "vdd"),
+        f"vup_gate up_gate 0 dc {up_gate_v:.6g} ac 1",
+        f"vdown_gate down_gate 0 dc {down_gate_v:.6g} ac 1",
+        "* pull-up path",
+        stage.starve.line("xup_starve", "up_middle", "up_gate", "vdd", "vdd"),
         stage.switch.line("xup_switch", "up_out", "0", "up_middle", "vdd"),
         f"vup up_out 0 {switch_v:.6g}",
-        "* pull-down with its gate at VDD",
-        stage.pull_down.line("xdown", "down_out", "vdd", "0", "0"),
+        "* pull-down",
+        stage.pull_down.line("xdown_switch", "down_out", "vdd", "down_middle", "0"),
+        stage.down_starve.line("xdown_starve", "down_middle", "down_gate", "0", "0"),
         f"vdown down_out 0 {switch_v:.6g}",
         "* noiseless readings of the two currents",
         "hup up_noise 0 vup 1",
@@ -310,16 +346,21 @@ def edge_noise(run, folder, name, stage, gate_v, switch_v):
         "let up_current = i(vup)",
         "let down_current = -i(vdown)",
         f"let up_gm = @{stage.starve.path('xup_starve')}[gm]",
-        f"let down_gm = @{stage.pull_down.path('xdown')}[gm]",
+        f"let down_gm = @{stage.down_starve.path('xdown_starve')}[gm]",
         "print up_current down_current up_gm down_gm",
-        f"noise v(up_noise) vgate dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
+        f"noise v(up_noise) vup_gate dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
         "setplot noise1",
         f"wrdata {name}_up.txt onoise_spectrum",
-        f"noise v(down_noise) vgate dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
+        f"noise v(down_noise) vdown_gate dec 20 {LOW_HZ:g} {HIGH_HZ:g}",
         "setplot noise3",
         f"wrdata {name}_down.txt onoise_spectrum",
         ".endc"])
-    text = bench.assemble(run, f"echelon-eye comparator noise, ring {name} edges", body)
+
+
+def edge_noise(run, folder, name, stage, up_gate_v, down_gate_v, switch_v):
+    """Current, starve gm and noise spectrum of a stage's pull-up path and pull-down."""
+    text = bench.assemble(run, f"echelon-eye comparator noise, ring {name} edges",
+                          edge_deck(name, stage, up_gate_v, down_gate_v, switch_v))
     found = ngspice.run(text, folder, f"edges_{name}", wanted=["up_current", "down_current", "up_gm", "down_gm"])
     return found, read_spectrum(Path(folder) / f"{name}_up.txt"), read_spectrum(Path(folder) / f"{name}_down.txt")
 
@@ -335,7 +376,7 @@ def stage_measures(dut, ring, stage, switch_v, after):
 
 
 def ring_transient(run, folder, stages, rails, switch_v):
-    """Tap edges of both comparators, one stage's delays in each ring, and the running starve bias."""
+    """Tap edges of both comparators, one stage's delays in each ring, and ring P's running starve biases."""
     count = NMAX + 2
     edges = [f"meas tran {dut}_{tap}_{k} when v(x{dut}.{tap})={switch_v:.6g} rise={k} td={ENABLE_NS}n"
              for dut in ("plus", "minus") for tap in ("pt", "nt") for k in range(1, count + 1)]
@@ -343,7 +384,7 @@ def ring_transient(run, folder, stages, rails, switch_v):
         stage_measures("xplus", "n", stages["n"], switch_v, "plus_nt_3")
     saved = [f"v(x{dut}.{tap})" for dut in ("plus", "minus") for tap in ("pt", "nt")] + \
         [f"v(xplus.xcore.{node})" for stage in stages.values() for node in (stage.input, stage.output)] + \
-        [f"v(xplus.xcore.{rail})" for rail in rails]
+        [f"v(xplus.xcore.{rail})" for rail in (*rails, stages["p"].down_rail)]
     body = "\n".join([
         template_body(RINGS, folder, {"vtest": f"{TEST_INPUT_MV}m"}),
         ".save " + " ".join(saved),
@@ -353,6 +394,7 @@ def ring_transient(run, folder, stages, rails, switch_v):
         *edges,
         *delays,
         f"meas tran dp_running_v avg v(xplus.xcore.{rails[0]}) from=$&plus_pt_3 to=$&plus_pt_{count}",
+        f"meas tran mp_running_v avg v(xplus.xcore.{stages['p'].down_rail}) from=$&plus_pt_3 to=$&plus_pt_{count}",
         ".endc"])
     text = bench.assemble(run, "echelon-eye comparator noise, ring lead", body)
     found = ngspice.run(text, folder, "rings", minutes=30)
@@ -365,9 +407,12 @@ def ring_transient(run, folder, stages, rails, switch_v):
             raise ngspice.SimulationError(f"no stage delay {', '.join(missing)}")
         fall_in, rise_out, rise_in, fall_out = (found[name] for name in names)
         delays[ring] = (rise_out - fall_in, fall_out - rise_in)
-    if "dp_running_v" not in found:
-        raise ngspice.SimulationError("no running starve bias dp_running_v")
-    return times, delays, found["dp_running_v"]
+    running = {}
+    for name in ("dp_running_v", "mp_running_v"):
+        if name not in found:
+            raise ngspice.SimulationError(f"no running starve bias {name}")
+        running[name] = found[name]
+    return times, delays, running
 
 
 def core_stages(netlist):
@@ -388,7 +433,7 @@ def loop_estimate(run, folder, pair, stages, delays, loop, lead, switch_v):
     thermal = 4 * BOLTZMANN * (float(run["SIGNOFF_TEMP"]) + 273.15)
 
     # the pair over one loop and over NMAX loops
-    found, (frequency, density) = pair_noise(run, folder, pair)
+    found, (frequency, density) = pair_noise(run, folder, pair, stages)
     one_loop_hz = 1 / (2 * loop)
     # a channel noise factor of 1/2 lies below any transistor's, so a density
     # under that floor means the devices are silent in .noise
@@ -402,18 +447,14 @@ def loop_estimate(run, folder, pair, stages, delays, loop, lead, switch_v):
 
     # each ring's jitter over a loop
     ring_jitter = {}
-    for ring, rail_v in (("p", found["dp_op_v"]), ("n", found["dn_op_v"])):
-        edge, up, down = edge_noise(run, folder, ring, stages[ring], rail_v, switch_v)
+    for ring, up_gate_v, down_gate_v in (("p", found["dp_op_v"], found["mp_op_v"]),
+                                         ("n", found["dn_op_v"], found["mn_op_v"])):
+        edge, up, down = edge_noise(run, folder, ring, stages[ring], up_gate_v, down_gate_v, switch_v)
         rise, fall = delays[ring]
-        parts = []
-        for spectrum, current, gm, delay, what in ((up, edge["up_current"], edge["up_gm"], rise, "pull-up"),
-                                                   (down, edge["down_current"], edge["down_gm"], fall, "pull-down")):
-            psd = mean_density_squared(*spectrum, 1 / (2 * loop), 1 / (2 * delay))
-            if not psd >= thermal / 2 * gm:
-                raise NoiseError(f"the {what} of ring {ring.upper()} makes too little noise in .noise: "
-                                 f"{psd:.3g} A^2/Hz against {thermal / 2 * gm:.3g} from its gm")
-            parts.append((psd, current))
-        ring_jitter[ring] = loop_jitter_s(loop, rise, fall, *parts)
+        up_psd = edge_psd(up, edge["up_gm"], loop, rise, thermal, f"pull-up of ring {ring.upper()}")
+        down_psd = edge_psd(down, edge["down_gm"], loop, fall, thermal, f"pull-down of ring {ring.upper()}")
+        ring_jitter[ring] = loop_jitter_s(loop, rise, fall, (up_psd, edge["up_current"]),
+                                          (down_psd, edge["down_current"]))
 
     jitter_one = input_referred_mv(combined(*ring_jitter.values()), lead)
     jitter_nmax = jitter_one / math.sqrt(NMAX)
@@ -431,7 +472,7 @@ def main():
     pair, rails, stages = core_stages(Path(run["SIGNOFF_NETLIST"]).read_text())
 
     # loop time, lead and stage delays from the transient
-    times, delays, dp_running = ring_transient(run, folder, stages, rails, switch_v)
+    times, delays, running = ring_transient(run, folder, stages, rails, switch_v)
     loop, lead = lead_per_loop(times["plus"], times["minus"], TEST_INPUT_MV)
     print(f"loop_ns = {loop * 1e9:.4f}")
     print(f"lead_ns_per_mv = {lead * 1e9:.5f}")
@@ -439,8 +480,10 @@ def main():
     print(f"first_lead_ns_per_mv = {first / (2 * TEST_INPUT_MV) * 1e9:.5f}")
 
     estimate = loop_estimate(run, folder, pair, stages, delays, loop, lead, switch_v)
-    print(f"dp_op_v = {estimate['found']['dp_op_v']:.4f}")
-    print(f"dp_running_v = {dp_running:.4f}")
+    for name in ("dp_op_v", "dn_op_v", "mp_op_v", "mn_op_v"):
+        print(f"{name} = {estimate['found'][name]:.4f}")
+    for name, value in running.items():
+        print(f"{name} = {value:.4f}")
     print(f"pair_density_nv = {estimate['pair_density_nv']:.3f}")
     for ring, jitter in estimate["ring_jitter"].items():
         rise, fall = delays[ring]

@@ -128,18 +128,81 @@ def test_missing_edge_fails():
         noise.edge_times(found, "plus_pt", 3)
 
 
+def core_text():
+    return (CASES / "core.spice").read_text()
+
+
 def test_ring_stage_and_pair_from_a_netlist():
-    devices = noise.core_devices((CASES / "core.spice").read_text())
+    devices = noise.core_devices(core_text())
     inp, inn = noise.pair_devices(devices)
     assert [device.name for device in inp] == ["XMINP", "XMINP2"]
     assert (inp[0].drain, inn[0].drain) == ("dp", "dn")
     stage = noise.ring_stage(devices, "dp")
-    assert (stage.starve.name, stage.switch.name, stage.pull_down.name) == ("XMS2P", "XMP2P", "XMN2P")
-    assert (stage.input, stage.output) == ("pr1", "pr2")
+    assert (stage.starve.name, stage.switch.name, stage.pull_down.name, stage.down_starve.name) == \
+        ("XMS2P", "XMP2P", "XMN2P", "XMT2P")
+    assert (stage.input, stage.output, stage.down_rail) == ("pr1", "pr2", "mp")
+
+
+def test_mirror_copy_is_no_starve_transistor():
+    devices = noise.core_devices(core_text())
+    with pytest.raises(bench.BenchError, match="no starve transistor on dn"):
+        noise.ring_stage(devices, "dn")
+
+
+def test_unlike_pull_down_starves_fail():
+    text = core_text().replace("XMT1P prn1 mp VSS VSS sg13_lv_nmos w=2u", "XMT1P prn1 mp VSS VSS sg13_lv_nmos w=4u")
+    with pytest.raises(bench.BenchError, match="pull-down starve transistors on mp differ"):
+        noise.ring_stage(noise.core_devices(text), "dp")
+
+
+def test_bare_pull_down_fails():
+    text = core_text().replace("XMN2P pr2 pr1 prn2 VSS", "XMN2P pr2 pr1 VSS VSS")
+    with pytest.raises(bench.BenchError, match="through a starve transistor"):
+        noise.ring_stage(noise.core_devices(text), "dp")
+
+
+def deck_devices(body):
+    return {fields[0]: fields[1:5] for fields in (line.split() for line in body.splitlines())
+            if fields and fields[0].startswith("x")}
+
+
+def test_edge_deck_stacks_the_switch_on_the_biased_starve():
+    stage = noise.ring_stage(noise.core_devices(core_text()), "dp")
+    body = noise.edge_deck("p", stage, 0.71, 0.43, 0.6)
+    devices = deck_devices(body)
+    assert devices["xup_starve"] == ["up_middle", "up_gate", "vdd", "vdd"]
+    assert devices["xup_switch"] == ["up_out", "0", "up_middle", "vdd"]
+    assert devices["xdown_switch"] == ["down_out", "vdd", "down_middle", "0"]
+    assert devices["xdown_starve"] == ["down_middle", "down_gate", "0", "0"]
+    assert "xdown_starve down_middle down_gate 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1" in body
+    assert "vup_gate up_gate 0 dc 0.71 ac 1" in body
+    assert "vdown_gate down_gate 0 dc 0.43 ac 1" in body
+    assert "vdown down_out 0 0.6" in body
+    assert "let down_gm = @n.xdown_starve.nsg13_lv_nmos[gm]" in body
+    assert "let up_gm = @n.xup_starve.nsg13_lv_pmos[gm]" in body
+
+
+def test_edge_noise_above_the_floor_of_its_gm():
+    frequency = np.geomspace(1e3, 1e11, 161)
+    thermal, gm = 4 * noise.BOLTZMANN * 300.0, 50e-6
+    white = thermal * 2 / 3 * gm
+    spectrum = (frequency, np.full(frequency.size, math.sqrt(white)))
+    assert noise.edge_psd(spectrum, gm, 3e-9, 0.3e-9, thermal, "pull-down") == pytest.approx(white, rel=1e-4)
+    with pytest.raises(noise.NoiseError, match="pull-down makes too little noise"):
+        noise.edge_psd(spectrum, 1.5 * gm, 3e-9, 0.3e-9, thermal, "pull-down")
+
+
+def test_edge_noise_averaged_from_half_the_loop_rate_to_half_the_edge_rate():
+    frequency = np.geomspace(1e3, 1e11, 161)
+    corner = 1e-12
+    spectrum = (frequency, np.sqrt(corner / frequency))
+    low, high = 1 / 6e-9, 1 / 0.6e-9
+    expected = corner * math.log(high / low) / (high - low)
+    assert noise.edge_psd(spectrum, 1e-12, 3e-9, 0.3e-9, 1e-12, "pull-up") == pytest.approx(expected, rel=1e-3)
 
 
 def test_input_fingers_on_two_drains_fail():
-    devices = noise.core_devices((CASES / "core.spice").read_text().replace("XMINP2 dp", "XMINP2 dn"))
+    devices = noise.core_devices(core_text().replace("XMINP2 dp", "XMINP2 dn"))
     with pytest.raises(bench.BenchError, match="do not share"):
         noise.pair_devices(devices)
 

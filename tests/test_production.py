@@ -15,7 +15,7 @@ HEADER = """* run at ss, 1.08 V, -40 C
 NETLIST = """.subckt other A B
 XMINP d INP s VSS sg13_lv_nmos w=1u l=1u
 .ends
-.subckt vco_core VDD VSS VREFP INP INN EN ENB RUN PT PTB NT NTB
+.subckt vco_core VDD VSS VREFP INP INN RUN PT PTB NT NTB
 XMTAIL1 tail nbias VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
 XMINP dp INP tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1
 XMINN dn INN tail VSS sg13_lv_nmos w=2u l=0.5u ng=2 m=1

@@ -1,7 +1,8 @@
-vco_core input pair noise, enabled with the rings held, balanced inputs at 0.7 VDD
+vco_core input pair noise with the rings held, balanced inputs at 0.7 VDD
 
 * the rings' starve gates draw no current, so holding RUN low leaves the pair,
-* its loads, tail and bias at the operating point of the running comparator
+* its loads, tail, mirror copies and bias at the operating point of the running
+* comparator
 vsupply vdd 0 {vdd}
 vref vref 0 {vrefp}
 vrun run 0 0
