@@ -266,7 +266,7 @@ free, and a differential input of +2 and -2 mV for 60 to 140 ns. From the
 rising tap edges it gives the lead of the first edge, the lead gained a loop
 over the first eight loops, the loop period, and the two offsets of the
 model bench (first edge and loops). ring_off below is their difference in
-magnitude, the figure of the ring_offset row. The present core in the same
+magnitude, the figure of the ring_offset row. The first core in the same
 deck gave 0.001, 13.5 and 2.96 mV on typ samples 0 (nominal), 1 and 2, with
 16.6 ps a loop per mV (0.65 % a mV) and a loop of 2.57 ns.
 
@@ -337,14 +337,30 @@ Lead a loop still growing after six loops
 
    On the nominal core the lead gained a loop at +0.1 and -0.1 mV is 0.94
    and 0.95 of the gain at 2 mV scaled to 0.1 mV at typ, 0.91 and 0.92 at
-   slow_cold and 0.98 and 1.02 at fast_hot (the present core's schematic: 1.14
+   slow_cold and 0.98 and 1.02 at fast_hot (the first core's schematic: 1.14
    and 1.44, 0.97 and 1.00, 0.68 and 1.04). With vco_decide unchanged and
    FORCE 43, 55 and 25 ns after EN (typ, slow_cold, fast_hot), +-0.78 mV is
    decided at 15.4, 17.5 and 11.8 ns, +-0.39 mV at 26.4, 33.9 and 20.3 ns,
    and +-0.1 mV is forced with the right sign at every corner. The
-   candidate is not yet in the tree: its schematic, its layout and the
-   benches that read the ring's node names (noise, the model's stage delays
-   and dead zone) follow it, so every row still runs on the present core.
+   candidate then went into the tree as xschem/vco_core.sch and
+   layout/vco_core.py.
+
+Large inputs decided with the wrong sign
+   The comparator bench on the candidate's schematic at typ decided every
+   enable at +-0.1, +-0.2 and +-0.375 V with the wrong sign (12 errors),
+   while every small input was right. With the pair fully steered, one side
+   carries no current and both starve devices of that ring are off, so the
+   ring stops. The third tap inverter left that ring's tap high while it
+   waits, and the detector and the forced mutex read a tap that is high as
+   an edge that has arrived, so the stopped ring looked ahead. PT and NT now
+   come from the second tap inverter and PTB and NTB from the third, so a
+   waiting ring's tap is low and a stopped ring never looks ahead (bench
+   comparator at typ on the schematic: 0 errors, the large inputs decided
+   1.9 ns after EN). The first rising tap edge now follows four stage delays
+   and two inverters instead of nine stage delays and three, so the first
+   edge sees less of the settled bias than before: ring_off on typ samples
+   1 and 2 (model bench, schematic) rose from 0.59 and 0.55 mV to 0.96 and
+   0.53 mV.
 
 CI time
 -------
