@@ -9,7 +9,7 @@ error has variance S t / 2, so the time error is sqrt(S t / 2) / I.
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -229,7 +229,40 @@ def core_devices(netlist):
         fields = line.split()
         if len(fields) > 5 and fields[0][0] in "xX" and fields[5].lower() in (NMOS, PMOS):
             devices.append(Device(fields[0], *(field.lower() for field in fields[1:6]), " ".join(fields[6:])))
-    return devices
+    return oriented(devices)
+
+
+def oriented(devices):
+    """Each transistor with its source on the side nearer its rail.
+
+    An extraction writes drain and source in either order. Counting channels
+    from VSS through NMOS devices, and from VDD through PMOS devices, the
+    source is the terminal fewer channels away; a tie keeps the order written.
+    """
+    distance = {}
+    for model, rail in ((NMOS, "vss"), (PMOS, "vdd")):
+        steps = {rail: 0}
+        frontier = [rail]
+        while frontier:
+            reached = []
+            for node in frontier:
+                for device in devices:
+                    if device.model != model or node not in (device.drain, device.source):
+                        continue
+                    other = device.source if device.drain == node else device.drain
+                    if other not in steps:
+                        steps[other] = steps[node] + 1
+                        reached.append(other)
+            frontier = reached
+        distance[model] = steps
+    far = len(devices) + 1
+    result = []
+    for device in devices:
+        steps = distance[device.model]
+        if steps.get(device.drain, far) < steps.get(device.source, far):
+            device = replace(device, drain=device.source, source=device.drain)
+        result.append(device)
+    return result
 
 
 def pair_devices(devices):

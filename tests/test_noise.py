@@ -143,6 +143,22 @@ def test_ring_stage_and_pair_from_a_netlist():
     assert (stage.input, stage.output, stage.down_rail) == ("pr1", "pr2", "mp")
 
 
+def test_channels_written_the_other_way_are_turned():
+    text = core_text()
+    for written, turned in (("XMINN dn INN tail", "XMINN tail INN dn"), ("XMS2P prs2 dp VDD", "XMS2P VDD dp prs2"),
+                            ("XMP2P pr2 pr1 prs2", "XMP2P prs2 pr1 pr2"), ("XMT2P prn2 mp VSS", "XMT2P VSS mp prn2")):
+        assert written in text
+        text = text.replace(written, turned)
+    devices = noise.core_devices(text)
+    inp, inn = noise.pair_devices(devices)
+    assert (inn[0].drain, inn[0].source) == ("dn", "tail")
+    stage = noise.ring_stage(devices, "dp")
+    assert (stage.starve.drain, stage.starve.source) == ("prs2", "vdd")
+    assert (stage.switch.drain, stage.switch.source) == ("pr2", "prs2")
+    assert (stage.down_starve.drain, stage.down_starve.source) == ("prn2", "vss")
+    assert [device.drain for device in devices] == [device.drain for device in noise.core_devices(core_text())]
+
+
 def test_mirror_copy_is_no_starve_transistor():
     devices = noise.core_devices(core_text())
     with pytest.raises(bench.BenchError, match="no starve transistor on dn"):
