@@ -20,7 +20,9 @@ from echelon import bench, ngspice
 PAIR = bench.ROOT / "bench" / "noise" / "pair.sp"
 RINGS = bench.ROOT / "bench" / "noise" / "rings.sp"
 NMAX = 8
-TEST_INPUT_MV = 0.2
+# the detector stops the rings once the lead passes its dead zone, so the
+# test input must leave NMAX + 2 edges at the largest lead a loop (slow_cold)
+TEST_INPUT_MV = 0.05
 ENABLE_NS = 10
 STOP_NS = 140
 # pair noise is counted from 100 Hz, a record of 5,000 conversions, and

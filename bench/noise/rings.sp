@@ -2,7 +2,7 @@ vco_comparator ring lead at a small differential input of either sign, FORCE low
 
 .include $ROOT/spice/vco_comparator.spice
 
-.param vtest=0.2m
+.param vtest=0.05m
 
 * supplies
 vsupply vdd 0 {vdd}
