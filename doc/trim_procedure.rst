@@ -118,16 +118,16 @@ one conversion to the next, so drift and low-frequency noise are not reduced.
 The count is given below for three values of sigma, with s = 1.33 mV and
 m = 0.166 mV. A step near its threshold is decided after NMAX loops, so sigma
 is the comparator's NMAX noise. The noise bench (an estimate from .noise, on
-the extracted core) gives 0.22 mV at typ and 0.50 mV at fast_hot. The tester
-works at 27 C, where a fast part lies between the two, so the procedure takes
-the 0.5 mV row. The search time counts seven steps of n conversions at 2 us
-each.
+the extracted core, in the clean-clone run that the README names) gives 0.058 mV at slow_cold,
+0.071 mV at typ and 0.078 mV at fast_hot. The procedure takes the largest,
+rounded up to 0.08 mV, which also covers a fast part at 27 C. The search time
+counts seven steps of n conversions at 2 us each.
 
 =========  =========================  =====  ===============  ===========
 sigma      one conversion wrong at m  n      step wrong at m  search time
 =========  =========================  =====  ===============  ===========
+0.08 mV    0.019                      7      4.2e-6           0.10 ms
 0.2 mV     0.203                      43     6.7e-6           0.60 ms
-0.35 mV    0.317                      127    9.7e-6           1.78 ms
 0.5 mV     0.370                      259    9.8e-6           3.63 ms
 =========  =========================  =====  ===============  ===========
 
@@ -136,9 +136,8 @@ of the clean-clone run gave s = 1.326 to 1.328 mV at every corner, from the
 schematic. Against the 1 mV limit of offset_after_trim, 0.17 mV is left for
 the error of the s/2 shift of TRIM_SEARCH and for the drift from the search
 condition to the operating corner. The offset bench measures the sum at
-every corner, and some samples at slow_cold and fast_hot drift by more. At the
-largest step that the trim_step rows allow (1.55 mV) the search error becomes
-0.97 mV, with n = 95 at 0.35 mV.
+every corner. At the largest step that the trim_step rows allow (1.55 mV)
+the search error becomes 0.97 mV, with n = 5 at 0.08 mV.
 
 The figures of this section are arithmetic on the binomial and normal
 distributions (``tests/test_tester.py`` checks them), and the bound on the

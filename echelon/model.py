@@ -41,8 +41,9 @@ SINE_SAMPLES = 4096
 SINE_DBFS = -0.5
 RAMP_POINTS_PER_LSB = 16
 RAMP_BEYOND_LSB = 4
-# the tester's procedure sizes its vote count for 0.5 mV of comparator noise
-TRIM_NOISE_MV = 0.5
+# the tester's procedure sizes its vote count for the noise bench's largest
+# NMAX estimate, 0.0775 mV at fast_hot, rounded up
+TRIM_NOISE_MV = 0.08
 
 # The SG13G2 Process Specification (section 2.12, MIM Capacitor) names the
 # matching coefficient KCMIM but gives no value. The kit's ngspice mismatch
