@@ -51,7 +51,9 @@ cl0 dout0 0 10f
 clready ready 0 10f
 cllate late 0 10f
 
-.tran 1n 2.6u 0 5n
+* at most 1 ns a step: with 5 ns the run stopped with 'timestep too small' at
+* the clock edge that ends the first conversion, while every analog node was still
+.tran 1n 2.6u 0 1n
 .save i(vdd) i(vrefp) i(vrefn) v(ready)
 
 * the first whole conversion period after reset; the second period of the

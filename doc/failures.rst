@@ -362,6 +362,31 @@ Large inputs decided with the wrong sign
    1 and 2 (model bench, schematic) rose from 0.59 and 0.55 mV to 0.96 and
    0.53 mV.
 
+Power transient stopped at a clock edge
+   The power bench at typ on the drawn second core stopped with 'timestep
+   too small' at 2.135 us (trouble with node vrefp), at the clock edge that
+   ends the first conversion. A copy of the deck with 1 ns for the largest
+   step and the top plates, references, comparator bias, ring nodes and
+   RUN saved ran past that edge: the last trial had been decided 23 ns
+   earlier, the rings were stopped, and no analog node moved at the edge,
+   only the synthesised logic switched. With 5 ns steps through the quiet
+   part of the slot, the step falls from 5 ns to the clock's 200 ps edge at
+   once. No circuit cause was found. The deck now takes at most 1 ns a step
+   (93.1 uW at typ, `signoff sim` on this tree), which costs about half again
+   the simulation time; the tolerances are unchanged.
+
+First ring edge after four stage delays
+   On the drawn core, with PT from the second tap inverter, the model bench
+   gave ring_offset 0.80 and 1.38 mV at typ, 0.86 and 1.10 at slow_cold and
+   0.77 and 1.59 at fast_hot (samples 1 and 2). The first edge now follows
+   four stage delays and two inverters from RUN, and over that half loop
+   the start-up, not the steady starve current, sets much of each ring's
+   delay, so its offset differs from the loops'. The lead a loop itself is
+   steady from the first loop (lead_growth 0.90 to 0.91, threshold bench).
+   Open: a first edge taken later without a tap that is high while its ring
+   waits, for example a start that holds the rings one half loop before
+   the detector is armed.
+
 CI time
 -------
 
