@@ -212,11 +212,10 @@ The schematic converter was read again once it converted at typical.
 Review of the drawn core and the model
 --------------------------------------
 
-The extracted core and the model bench were read against the clean-clone CI
-run at 014f135. The second design of the core that answers D1 to D3 is in
-the design failures (comparator core, second design), measured on its
-schematic in a deck outside the tree. Every row below still runs on the
-present core.
+The first drawn core and the model bench were read against the clean-clone CI
+run at 014f135. The second core, which answers D1 to D4, is now the schematic
+and the drawing, and the figures below come from the clean-clone run that the
+README names, on its extracted core, unless another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -235,57 +234,52 @@ present core.
        the dead zone.
      - blocker
      - Both edges of every stage starved by mirrors of the pair current,
-       no bleed, the bias on through the conversion, starve gates small
-       enough for the mirror nodes to settle within the first loop. On the
-       candidate's schematic the difference is at most 0.77 mV on
-       samples 1 to 8 at every corner. Not in the tree yet.
-     - Row ring_offset (model bench, 8 samples at every corner). On the
-       present core it prints 3.3 and 16 mV on typ samples 1 and 2 and is
-       open in signoff/pending.
+       no bleed, the bias on through the conversion, the mirror gates on
+       MIM decaps. The offsets now differ by 0.05 to 2.62 mV over samples 1 to 8 at the three corners, 11 of 24 over 1 mV, against 3.3 to 29 mV on the first core. The first edge follows
+       four stage delays and two tap inverters from RUN, because a tap that
+       is high while its ring waits let a ring stopped by a large input
+       look ahead (design failures, comparator core). The trim no longer
+       rests on the first edge: offset_after_trim is met at every corner.
+     - Row ring_offset (model bench, 8 samples at every corner), open in
+       signoff/pending.
    * - D2
      - The lead a loop per mV falls from 79.6 ps at slow_cold to 5.7 ps at
        fast_hot, so the relative gain moves 4.5 times over the corners and
        the noise rows miss at fast_hot.
      - blocker
-     - Pair in weak inversion (40/0.5 um in eight fingers) with 180 to
-       200 mV between its drain and tail at every corner. The candidate
-       gives 2.09 to 2.24 % per mV at slow_cold, 1.62 to 1.74 at typ and
-       1.34 to 1.43 at fast_hot. Not in the tree yet.
-     - pct_per_mv of the threshold bench at every corner. The noise rows
-       stay open.
+     - Pair in weak inversion (40/0.5 um in 16 fingers) with loads and
+       starve devices long enough to leave about 200 mV between its drain
+       and tail at every corner. The lead over the loop period is 2.41, 1.78 and 1.44 % per mV at slow_cold, typ and fast_hot, a factor of 1.7, and both noise rows are met at every corner (0.201 and 0.078 mV worst).
+     - pct_per_mv of the threshold bench at every corner, rows
+       comparator_noise_one_loop and comparator_noise_nmax.
    * - D3
      - Near balance the rings pull into lock on the extracted core at
        fast_hot.
      - serious
      - Separate mirror paths for each ring with decoupling on every mirror
-       gate, and one RUN driver per ring, with separate rails in the layout.
-       On the candidate's nominal schematic the lead gained a loop at 0.1 mV
-       either side of balance is 0.91 to 1.02 of the gain at 2 mV scaled.
-       Separate RUN drivers and rails are not built.
+       gate, one RUN driver per ring, and separate ring rails in the layout
+       that meet only at the pins. lead_growth is 0.904, 0.912 and 0.899 at typ, slow_cold and fast_hot, so the rings gain the same step every loop near balance.
      - Row lead_growth (threshold bench, nominal extracted core at every
        corner).
    * - D4
      - The nominal extracted core has a forced threshold of 0.2 to 0.4 mV at
        fast_hot.
      - serious
-     - The pair between the two rings, dp and dn routed alike. Not drawn
-       yet.
+     - The pair lies between the two rings in common centroid, each finger
+       of one side a turned copy of the other's, and dp and dn extract at
+       28.240 and 28.244 fF. The forced threshold is 0.0078 mV at every corner.
      - Row forced_threshold (threshold bench, bisected to 0.02 mV at every
        corner).
    * - D5
      - CI took 89 minutes.
      - serious
-     - The locked rows start with the longest runs. The CI time and its
-       open items are in the README.
-     - ci_time in signoff/pending.
+     - The locked rows start with the longest runs. With the second core and the threshold bench the whole run took 64 minutes on 8 cores and 462 CPU-minutes, still over the 30 minutes and 200 CPU-minutes aimed at.
+     - ci_time in signoff/pending, CI time in the README.
    * - D6
      - A whole-converter run at slow_cold on eight levels other than the
        benches' stopped with 'timestep too small' at 10.27 us.
      - serious
-     - Rings that do not run in lockstep near balance (D3), not in the tree
-       yet. On the present core, eight levels apart from the benches'
-       (37 to 986, with 511 and 512) converted to the end of every deck at
-       every corner, in decks of four from reset.
+     - @D6@
      - make corner-levels, codes in the README.
    * - D7
      - The model bench's free-run rig selects RUN with a behavioural switch

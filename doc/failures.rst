@@ -378,7 +378,8 @@ Power transient stopped at a clock edge
 First ring edge after four stage delays
    On the drawn core, with PT from the second tap inverter, the model bench
    gave ring_offset 0.80 and 1.38 mV at typ, 0.86 and 1.10 at slow_cold and
-   0.77 and 1.59 at fast_hot (samples 1 and 2). The first edge now follows
+   0.77 and 1.59 at fast_hot (samples 1 and 2), and the CI run at 058f49a
+   0.05 to 2.62 mV over 8 samples a corner, 11 of 24 over 1 mV. The first edge now follows
    four stage delays and two inverters from RUN, and over that half loop
    the start-up, not the steady starve current, sets much of each ring's
    delay, so its offset differs from the loops'. The lead a loop itself is

@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s SAR ADC hard macro on IHP SG13G2, the diagnostics converter of an optical-transceiver chip. It digitises received optical power, laser bias current and die temperature from a 1.2 V supply (1.08 V to 1.32 V) over -40 C to 85 C, with a 1.6 Vpp differential full scale. The clock (16 MHz) and the references (1.0 V and 0.2 V) come from outside the macro.
 
-The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, starved by the drain currents of an NMOS input pair on the DAC top plates, race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
+The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
 
 ## Block diagram
 
@@ -18,77 +18,95 @@ The comparator is an eye-opening VCO comparator. Two current-starved ring VCOs, 
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit eab9670, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 62 minutes on 8 cores. The commits after it change only documents and the reason of the ci_time row. Every figure equals that of the run at c3f8c45 to its printed resolution, except power, whose bench now takes the first conversion period after reset (see CI time). Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The figures below were read from one `.ci/run` in a clean clone at commit 058f49a, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 64 minutes on 8 cores. The commits after it change only documents and the reasons of two pending rows. That commit is the first with the second comparator core (schematic and drawing), so every comparator figure differs from the earlier runs. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
 | conversion_typical: 8 DC levels at typ, TRIM 32 | at most 2 LSB | 0 LSB (all eight codes exact, no LATE) | convert, typ | extracted core |
-| static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at every corner; trim code 32 at typ and slow_cold, 31 at fast_hot; no LATE | static | extracted core |
-| comparator_time: longest decision incl. forced | at most 120 ns | 21.7 / 32.7 / 56.0 ns (fast_hot / typ / slow_cold) | comparator | extracted core |
+| static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (the lowest level, 5 for 4); trim code 32 at every corner; no LATE | static | extracted core |
+| comparator_time: longest decision incl. forced | at most 120 ns | 26.7 / 36.0 / 55.4 ns (fast_hot / typ / slow_cold) | comparator | extracted core |
 | comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, 27 enables each | comparator | extracted core |
-| offset_before_trim | within +-40 mV | -10.0 to +21.9 mV | offset | extracted core |
-| offset_after_trim (open) | at most 1 mV | 0.7 mV at typ; 1.3 mV at slow_cold (2 of 12 samples over); 1.7 mV at fast_hot (3 of 12 over) | offset | extracted core |
-| sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 59.31 dB at typ, 60.00 at slow_cold, 56.99 at fast_hot | model | model |
-| inl | within +-1 LSB | 0.49 / 0.40 / 0.63 LSB worst at typ / slow_cold / fast_hot | model | model |
-| power at typ, 500 kS/s | at most 150 uW | 46.2 uW (VDD 42.1, VREFP 4.6, VREFN -0.5), first whole conversion period after reset | power, typ | extracted core, synthesised logic on transistors |
-| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at every corner (model without its noise estimate, as the transient has none) | static | model and extracted core |
+| offset_before_trim | within +-40 mV | -4.7 to +4.7 mV | offset | extracted core |
+| offset_after_trim | at most 1 mV | 0.6 mV at typ, 0.9 mV at slow_cold, 0.8 mV at fast_hot (worst of 12 samples) | offset | extracted core |
+| sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 60.47 dB at typ, 60.54 at slow_cold, 60.68 at fast_hot | model | model |
+| inl | within +-1 LSB | 0.38 / 0.34 / 0.38 LSB worst at typ / slow_cold / fast_hot | model | model |
+| power at typ, 500 kS/s | at most 150 uW | 93.1 uW (VDD 86.5, VREFP 7.1, VREFN -0.5), first whole conversion period after reset | power, typ | extracted core, synthesised logic on transistors |
+| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (model without its noise estimate, as the transient has none) | static | model and extracted core |
 | logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic | RTL and model |
 | logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow | routed logic |
-| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 56.99 dB at fast_hot (6 of 24 samples under 59 dB, all at fast_hot); 3.2 to 21.7 loops, missed at every corner | model | printed only |
+| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 60.47 dB worst, met at every corner; 3.3 to 11.3 loops, missed at every corner | model | printed only |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
+| ring_offset (open): offset a loop less offset of the first edge | at most 1 mV | 0.23 to 2.26 mV at typ, 0.05 to 1.88 at slow_cold, 0.25 to 2.62 at fast_hot; 11 of 24 samples over | model |
+| forced_threshold: nominal core, bisected to 0.02 mV | within +-0.1 mV | 0.0078 mV at every corner | threshold |
+| lead_growth: lead gained a loop at 0.1 mV against the free rings' | at least 0.5 | 0.904 / 0.912 / 0.899 (typ / slow_cold / fast_hot) | threshold |
+| comparator_noise_one_loop | at most 0.5 mV | 0.145 / 0.182 / 0.201 mV (slow_cold / typ / fast_hot) | noise |
+| comparator_noise_nmax | at most 0.2 mV | 0.058 / 0.071 / 0.078 mV (slow_cold / typ / fast_hot) | noise |
 | static_late: static levels ending with LATE | 0 | 0 at every corner | static |
 | convert_late: converted levels ending with LATE | 0 | 0 at typ | convert |
 | dac_binary: bit 9 against bits 0 to 8 plus the dummy | within +-0.1 % | -0.0002 % worst (fast_hot) | cdac_char |
 | tracking_tau: largest tracking time constant over 0.2 V to 1.0 V | at most 50 ns | 11.0 ns at slow_cold, 3.6 ns at typ, 2.1 ns at fast_hot | switch_tau |
 | trim_step_low, trim_step_high: trim step from code 0 to 63 | 1.29 to 1.55 mV | 1.326 to 1.328 mV | trim_step |
-| comparator_noise_one_loop (open) | at most 0.5 mV | 0.31 / 0.57 / 1.37 mV (slow_cold / typ / fast_hot) | noise |
-| comparator_noise_nmax (open) | at most 0.2 mV | 0.13 / 0.22 / 0.50 mV (slow_cold / typ / fast_hot) | noise |
-| vco_comparator: core_decision_time, core_errors (open, vco_decide not drawn) | 120 ns, 0 | 56.0 ns at slow_cold, 0 errors, in the items /schematic | vco_comparator.toml |
+| vco_comparator: core_decision_time, core_errors (open, vco_decide not drawn) | 120 ns, 0 | 55.4 ns at slow_cold, 0 errors, in the items /schematic | vco_comparator.toml |
 
-All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench (19 failures on a patched copy run by hand), and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) bring the model to 16 dB SNDR and 128 LSB INL in `make check-model`, its own check.
+All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch, which opens stage 2 of both rings, since they are one cell) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench, and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) fail the model's rows in `make check-model`, its own check.
 
-The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. At typ, where the search and the check share their conditions, every sample is within half a step and the bisection's resolution. At slow_cold and fast_hot the offset drifts between the search and the check, and 5 of the 24 samples there leave more than 1 mV. The rings' lead falls from 63 ps a loop per millivolt at slow_cold to 4 ps at fast_hot, so a timing mismatch between the rings is referred to the input very differently at each corner, and near balance at fast_hot the two rings pull into lock. doc/failures.rst records the three designs tried against the drift and the lock. One bisection deck of that run (slow_cold, sample 5) stopped at lockstep ring edges and ran through 1 uV higher.
+The threshold bench runs the nominal extracted core with the rings free at 0.1 mV either side of the forced threshold and at 2 mV. Its lead a loop per millivolt, over the loop period, is held within a factor of 1.7 over the corners:
 
-The noise estimate adds the input pair's noise over the bandwidth of one loop (or NMAX loops) to each ring's timing jitter per loop, referred to the input through the measured lead. Both figures miss their budget at typ and fast_hot, and the miss at fast_hot comes from the same small lead.
+| Corner | Loop (ns) | Lead a loop (ps per mV) | Lead over loop (% per mV) | FORCE after EN (ns) |
+|---|---|---|---|---|
+| slow_cold | 7.28 | 175.8 | 2.41 | 55.1 |
+| typ | 4.72 | 84.2 | 1.78 | 35.7 |
+| fast_hot | 3.49 | 50.3 | 1.44 | 26.5 |
 
-The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.78 mV of the same sign and once of the opposite sign, then at 0 V (forced) and at +-0.39 mV. The slowest decision is forced, 56.0 ns after EN at slow_cold, which leaves 34.6 ns of the 90.6 ns slot at 55 % duty. The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient.
+![lead against loop count](doc/plots/lead_loops.png)
+
+The plot shows the lead of ring P at each loop from that run, 0.1 mV above and below the forced threshold. It grows by the same step every loop on both sides at every corner, so the rings do not pull into lock near balance.
+
+The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. The offset drifts little between 27 C and the corners, because the loops now carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
+
+The ring_offset row stays open. The first rising tap edge follows four stage delays and two inverters from RUN, and over that half loop the rings' start-up sets much of the delay, so the first edge sees another offset than the loops (doc/failures.rst, comparator core). A trial near its threshold runs past the first edge and is decided by the loops, so the row's miss does not reach offset_after_trim, but a first edge can still decide a trial whose input lies between the two offsets.
+
+The noise estimate adds the input pair's noise over the bandwidth of one loop (or NMAX loops) to each ring's timing jitter per loop, referred to the input through the measured lead. Both figures meet their budget at every corner with a margin of at least 2.5.
+
+| Power at typ | uW | Part |
+|---|---|---|
+| VDD | 86.5 | |
+| VREFP | 7.1 | |
+| VREFN | -0.5 | |
+| total | 93.1 | power bench, first whole conversion period after reset |
+| comparator bias, always on | 52.9 | VDD 48.1 and VREFP 4.7 uW, an operating point of the extracted core alone with RUN low, run outside the benches |
+| the rest | 40.2 | rings while running, DAC and trim switching, divider, logic |
+
+The comparator's bias alone takes 57 % of the total, against a total of 46.2 uW with the first core. Its bias now stays on between trials, so the mirror gates and their decaps are settled when the rings start, and the pair runs at twice the earlier current (four reference units of about 4.7 uA in the tail), with a copy of each side into the NMOS diode that starves the pull-downs. The whole stays 57 uW under the 150 uW limit.
+
+The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.78 mV of the same sign and once of the opposite sign, then at 0 V (forced) and at +-0.39 mV. The slowest decision is forced, 55.4 ns after EN at slow_cold, which leaves 35.2 ns of the 90.6 ns slot at 55 % duty. The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient.
 
 ### CI time
 
-The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise and flow the time span of their run folders), against the run at c3f8c45:
+The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up), against the run at eab9670 on the first core:
 
-| Bench | Runs | c3f8c45 (min) | eab9670 (min) | Change |
+| Bench | Runs | eab9670 (min) | 058f49a (min) | Change |
 |---|---|---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of seven (471 decks) | 161 | 168 | none |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 117 | 121 | the codes are read by echelon/convert.py from the same deck |
-| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 | 47 | faster Icarus model and tracking deck |
-| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 34 | 38 (19 wall) | one 16.4 us transient before |
-| power | 1, 2.6 us with the synthesised logic on transistors | 34 | 23 | 4.6 us before |
-| comparator | 3 corners, 3.4 us each | 15 | 12 | none |
-| noise | 3 corners | 8 | 9 | none |
-| flow, logic | 1 each | 1.5 | 2 | none |
+| offset | 36 samples, each a search of six or seven decks and a bisection of seven (468 decks) | 168 | 178 | the second core |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 121 | 130 | the second core |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 | 48 | 7 votes a trim step in place of 261 |
+| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 38 (19 wall) | 43 (22 wall) | the second core |
+| power | 1, 2.6 us with the synthesised logic on transistors | 23 | 28 | at most 1 ns a step (doc/failures.rst) |
+| threshold | 3 corners, the forced-threshold bisection and the free rings | not in the run | 14 | new rows |
+| comparator | 3 corners, 3.4 us each | 12 | 8 | none |
+| noise | 3 corners | 9 | 9 | 0.05 mV test input |
+| flow, logic | 1 each | 2 | 1.5 | none |
 | cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 | none |
-| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 8.5 (wall) | 7.9 (wall) | none |
-| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault, two threads | about 15 (wall) | 9 (wall), of which the comparator 12 on one core | none |
+| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 7.9 (wall) | 5.7 (wall) | none |
+| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | 9 (wall) | about 10 (wall), of which the comparator 9 on one core | drawn second core |
 
-The whole run took 62 minutes on 8 cores, against 89 at c3f8c45, and used 427 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`). Most of the gain in wall time comes from the order of the locked rows, which now start the power, convert and static transients first, so the run ends with the static bench's slowest corner rather than with the power transient. On a machine with 2 cores the same work would take about 214 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, about 40 minutes a corner.
+The whole run took 64 minutes on 8 cores and used 462 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`). On a machine with 2 cores the same work would take about 231 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, about 45 minutes a corner.
 
-The figures that each change could move, before and after:
-
-| Bench | Before | After |
-|---|---|---|
-| convert, typ | all eight codes exact, no LATE (c3f8c45) | all eight codes exact, no LATE (eab9670, and a `signoff sim` run at typ on the same tree) |
-| static | 0 LSB at every corner, trim codes 32, 32 and 31 at typ, slow_cold and fast_hot, no LATE, model difference 0 (c3f8c45) | the same (eab9670) |
-| power, typ | 46.4 uW (VDD 42.4, VREFP 4.5, VREFN -0.5) over the second conversion period (c3f8c45) | 46.2 uW (VDD 42.1, VREFP 4.6, VREFN -0.5) over the first whole period after reset (eab9670) |
-| model | every printed figure and parameter of typ, slow_cold and fast_hot, samples 1 and 2, on the tree before the change | the same to the last digit, and every model.params file byte for byte (`signoff sim` runs outside CI); in CI every model row equal to c3f8c45's |
-
-The power figure moves because the first period after reset draws 0.3 uW less than the second. One 4.6 us run of the power deck at typ with both windows measured gave 46.447 uW over the second period and 46.165 uW over the first, so the 2.6 us deck keeps the first. The model change cuts its Icarus time from about 36 to 16 CPU-seconds a run and the tracking deck from about 12 to 7, about 20 % of the bench on a quiet machine (718 to 577 CPU-seconds for the six runs above). In CI the load beside it hides the gain.
-
-The rest of the time is the transistor simulation itself. An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
+An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
 ## Comparator core layout
 
@@ -158,7 +176,7 @@ The reader replays the search on the logged decisions, so each step must be at t
 
 ### Vote count and the search error
 
-A step whose threshold lies within a margin m = s/8 of the offset may go either way and then moves the result by at most one code, leaving at most s/2 + m = 0.83 mV. Every other step must go the right way, so the vote count is the smallest odd n for which the majority of n conversions at the margin is wrong with a probability of at most 1e-5 (`echelon.tester.vote_count`). A search step near its threshold is decided after NMAX loops, so sigma is the comparator's NMAX noise estimate: 0.22 mV at typ and 0.50 mV at fast_hot, from the noise bench on the extracted core (an estimate from .noise, see Results). The tester works at 27 C, where a fast part lies between the two, so the procedure takes sigma = 0.5 mV: 259 conversions a step and at most 3.6 ms a search (51 a step would do at typ). The search error that remains is s/2 + s/8 = 0.83 mV, which leaves 0.17 mV of the 1 mV after-trim budget for the drift from 1.2 V and 27 C to the operating corner. The offset bench shows more drift than that at some samples and corners, so offset_after_trim is open.
+A step whose threshold lies within a margin m = s/8 of the offset may go either way and then moves the result by at most one code, leaving at most s/2 + m = 0.83 mV. Every other step must go the right way, so the vote count is the smallest odd n for which the majority of n conversions at the margin is wrong with a probability of at most 1e-5 (`echelon.tester.vote_count`). A search step near its threshold is decided after NMAX loops, so sigma is the comparator's NMAX noise estimate, which the noise bench gives as 0.058, 0.071 and 0.078 mV at slow_cold, typ and fast_hot on the extracted core (an estimate from .noise, see Results). The procedure takes the largest, rounded up to 0.08 mV: 7 conversions a step and at most 0.1 ms a search. The search error that remains is s/2 + s/8 = 0.83 mV, which leaves 0.17 mV of the 1 mV after-trim budget for the drift from 1.2 V and 27 C to the operating corner. The offset bench measures the whole after-trim offset at every corner (see Results).
 
 ## Model
 
@@ -173,35 +191,35 @@ echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog 
 
 The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
 
-The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings, so near balance at fast_hot, where the rings on transistors pull into lock (doc/failures.rst), its lead keeps growing with the loop count where theirs does not. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 1.6 CPU-minutes on a quiet machine. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
-The CI run at eab9670 (see Results) gave, over 8 samples at each corner:
+The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
 
-| Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops |
-|---|---|---|---|---|
-| typ | 59.31 to 60.73 | 0.25 to 0.49 | 0.25 to 0.44 | 4.3 to 15.5 |
-| slow_cold | 60.00 to 60.99 | 0.19 to 0.40 | 0.19 to 0.38 | 3.2 to 8.7 |
-| fast_hot | 56.99 to 59.45 | 0.33 to 0.63 | 0.38 to 0.56 | 5.8 to 21.7 |
+| Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops | ring_offset_mv |
+|---|---|---|---|---|---|
+| typ | 60.47 to 61.30 | 0.19 to 0.38 | 0.19 to 0.44 | 6.8 to 8.9 | 0.23 to 2.26 |
+| slow_cold | 60.54 to 61.16 | 0.25 to 0.34 | 0.19 to 0.50 | 3.3 to 9.2 | 0.05 to 1.88 |
+| fast_hot | 60.68 to 61.24 | 0.20 to 0.38 | 0.19 to 0.63 | 9.1 to 11.3 | 0.25 to 2.62 |
 
 ### Model against transistors
 
-`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on 24 December, on the nominal model run of the tree just before the 14-transistor dac_switch, which the comparator does not include.
+`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on the tree of commit 058f49a.
 
 | Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
 |---|---|---|---|---|---|---|
-| 0 | 33.00 | 8 | 1 | 32.79 | 8 | 1 |
-| 0.39 | 33.03 | 8 | 1 | 32.83 | 8 | 1 |
-| -0.39 | 33.02 | 8 | 0 | 32.82 | 8 | 0 |
-| 0.78 | 23.86 | 5 | 1 | 29.15 | 6 | 1 |
-| -0.78 | 29.98 | 7 | 0 | 32.85 | 8 | 0 |
-| 2 | 10.87 | 1 | 1 | 10.39 | 0 | 1 |
-| -2 | 14.44 | 2 | 0 | 16.64 | 2 | 0 |
-| 10 | 10.61 | 0 | 1 | 10.39 | 0 | 1 |
-| -10 | 10.62 | 0 | 0 | 10.39 | 0 | 0 |
-| 200 | 8.42 | 0 | 1 | 10.39 | 0 | 1 |
-| -200 | 8.48 | 0 | 0 | 10.39 | 0 | 0 |
+| 0 | 36.11 | 8 | 0 | 35.88 | 8 | 1 |
+| 0.39 | 17.02 | 4 | 1 | 12.07 | 3 | 1 |
+| -0.39 | 17.01 | 4 | 0 | 12.07 | 3 | 0 |
+| 0.78 | 7.64 | 2 | 1 | 7.35 | 2 | 1 |
+| -0.78 | 7.64 | 2 | 0 | 7.35 | 2 | 0 |
+| 2 | 7.50 | 2 | 1 | 7.35 | 1 | 1 |
+| -2 | 7.49 | 2 | 0 | 7.35 | 1 | 0 |
+| 10 | 2.81 | 1 | 1 | 2.63 | 0 | 1 |
+| -10 | 2.79 | 1 | 0 | 2.63 | 0 | 0 |
+| 200 | 2.25 | 0 | 1 | 2.63 | 0 | 1 |
+| -200 | 2.23 | 0 | 0 | 2.63 | 0 | 0 |
 
-Every decision has the same sign on both. The loop counts agree within one loop. The model gives every first-edge decision the same delay, so it is up to 2 ns slow for large inputs, and near +-0.78 mV, where the transistors decide after five to seven loops, its decision times differ by up to 5 ns.
+Every decision away from zero has the same sign on both, and the loop counts agree within one loop. At zero input both are forced after eight loops, the transistors deciding 0 and the model 1. Zero lies within 0.01 mV of the nominal forced threshold (0.0078 mV, bisected to 0.02 mV), where either sign is correct. The model decides +-0.39 mV one loop earlier than the transistors, and its first-edge decisions all take the same 2.63 ns.
 
 ## Logic
 
@@ -230,9 +248,9 @@ No conversion ended with LATE. At fast_hot every code is one above, because TRIM
 
 ## Crossings and clock duty
 
-Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table.
+Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table. The crossings have not been run on the second core.
 
-`make duty` runs the static bench, with its production trim search, at slow_cold with the clock at 45 % and 55 % duty. Run on the extracted core at commit 9a2f64f, it converted the eight levels exactly at both duties with trim code 32 and no LATE. The convert bench at slow_cold had done the same earlier at both duties.
+`make duty` runs the static bench, with its production trim search, at slow_cold with the clock at 45 % and 55 % duty. Run on the extracted core at commit 9a2f64f, it converted the eight levels exactly at both duties with trim code 32 and no LATE. The convert bench at slow_cold had done the same earlier at both duties. Neither has been run on the second core.
 
 ## Use
 

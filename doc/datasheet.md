@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s successive-approximation ADC hard macro on IHP SG13G2. It is the diagnostics converter of an optical-transceiver chip and digitises received optical power, laser bias current and die temperature. The input is fully differential with a 1.6 Vpp full scale, the macro runs from one 1.2 V supply, and the clock and references come from outside.
 
-The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents starve two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
+The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents, mirrored, starve both edges of every stage of two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
 
 ## Block diagram
 
@@ -74,38 +74,43 @@ READY     ______/‾‾\______________________________________________ ... _/‾
 
 ## Trim
 
-The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The code is found on the tester at 1.2 V and 27 C by a binary search on the first decision of a conversion (DOUT[9]) with VINP shorted to VINN at 0.6 V and TRIM_SEARCH high. Each step takes the majority of an odd number of conversions, 259 for the noise estimate at the fast corner, and a search takes six steps (seven at code 0 or 1). TRIM[5:0] is changed only after READY. The README's section on the trim gives the procedure, the tester-log format and its reader (`python3 -m echelon.tester LOG`), and doc/trim_procedure.rst the derivation of the vote count.
+The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The code is found on the tester at 1.2 V and 27 C by a binary search on the first decision of a conversion (DOUT[9]) with VINP shorted to VINN at 0.6 V and TRIM_SEARCH high. Each step takes the majority of an odd number of conversions, 7 for the comparator's largest noise estimate at NMAX loops (0.08 mV), and a search takes six steps (seven at code 0 or 1). TRIM[5:0] is changed only after READY. The README's section on the trim gives the procedure, the tester-log format and its reader (`python3 -m echelon.tester LOG`), and doc/trim_procedure.rst the derivation of the vote count.
 
 ## Performance
 
-The figures below come from one CI run in a clean clone at commit eab9670 on 24 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below come from one CI run in a clean clone at commit 058f49a on 25 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
-| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 0 LSB (every corner, and at 45 % and 55 % duty at slow_cold) | CI; duty runs on 9a2f64f | transistors, extracted core |
+| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 1 LSB (fast_hot) | CI | transistors, extracted core |
 | Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | CI | transistors, extracted core |
-| Comparator decision incl. forced, +-0.78 mV | 120 ns | 32.7 ns | 56.0 ns (slow_cold) | CI | transistors, extracted core |
+| Comparator decision incl. forced, +-0.78 mV | 120 ns | 36.0 ns | 55.4 ns (slow_cold) | CI | transistors, extracted core |
 | Comparator wrong or late decisions | 0 | 0 | 0 | CI | transistors, extracted core |
-| Offset before trim | +-40 mV | -10.0 to +21.9 mV | -10.0 to +21.9 mV | CI | transistors, extracted core |
-| Offset after trim | 1 mV | 0.7 mV | 1.7 mV (fast_hot, 3 of 12 over; slow_cold 2 of 12 over), open | CI | transistors, extracted core |
-| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 59.31 dB | 56.99 dB (fast_hot) | CI | model |
-| INL | +-1 LSB | 0.49 LSB | 0.63 LSB (fast_hot) | CI | model |
-| DNL | | 0.44 LSB | 0.56 LSB (fast_hot) | CI | model |
-| Power at 500 kS/s, first conversion period after reset | 150 uW | 46.2 uW | | CI | transistors, synthesised logic |
-| Model against transistors, 8 levels | +-1 LSB | 0 LSB | 0 LSB (every corner) | CI, model without its noise estimate | model and transistors |
+| Offset before trim | +-40 mV | -4.7 to +4.7 mV | -4.7 to +4.7 mV | CI | transistors, extracted core |
+| Offset after trim | 1 mV | 0.6 mV | 0.9 mV (slow_cold) | CI | transistors, extracted core |
+| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 60.47 dB | 60.47 dB (typ) | CI | model |
+| INL | +-1 LSB | 0.38 LSB | 0.38 LSB (typ and fast_hot) | CI | model |
+| DNL | | 0.44 LSB | 0.63 LSB (fast_hot) | CI | model |
+| Power at 500 kS/s, first conversion period after reset | 150 uW | 93.1 uW | | CI | transistors, synthesised logic |
+| Model against transistors, 8 levels | +-1 LSB | 0 LSB | 1 LSB (fast_hot) | CI, model without its noise estimate | model and transistors |
 | Logic bench failures | 0 | 0 of 104 checks | | CI | RTL and model |
 | Unknown outputs after reset | 0 | 0 | | CI | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | | 0.867 ns | CI | routed logic |
 | Hold slack, slow and fast, 5 % derate | at least 0 | | 0.123 ns | CI | routed logic |
 | Detailed-route violations | 0 | 0 | | CI | routed logic |
-| SNDR, stretch | at least 59 dB | 59.31 dB | 56.99 dB (fast_hot, 6 of 8 under) | CI | model |
-| Mean loops a conversion, stretch | at most 3 | 4.3 to 15.5 | 21.7 (fast_hot) | CI | model |
+| Forced threshold, nominal core | +-0.1 mV | 0.0078 mV | 0.0078 mV | CI | transistors, extracted core |
+| Lead growth near balance | at least 0.5 | 0.904 | 0.899 (fast_hot) | CI | transistors, extracted core |
+| First-edge offset against the loops' | 1 mV | 2.26 mV | 2.62 mV (fast_hot, 11 of 24 over), open | CI | model bench, extracted core |
+| SNDR, stretch | at least 59 dB | 60.47 dB | 60.47 dB | CI | model |
+| Mean loops a conversion, stretch | at most 3 | 6.8 to 8.9 | 11.3 (fast_hot) | CI | model |
 
-The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.31, 0.57 and 1.37 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.13, 0.22 and 0.50 mV, against budgets of 0.5 and 0.2 mV (CI, extracted core). The offset after trim and the noise miss their limits at fast_hot because the rings' lead per loop and millivolt is small there and the two rings pull into lock near balance.
+The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.145, 0.182 and 0.201 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.058, 0.071 and 0.078 mV, against budgets of 0.5 and 0.2 mV (CI, extracted core). The rings' lead a loop per millivolt, over the loop period, is 2.41, 1.78 and 1.44 % at slow_cold, typ and fast_hot, so the rings' gain moves by a factor of 1.7 over the corners.
+
+Of the 93.1 uW at typ, the comparator's bias takes 52.9 uW, because it stays on between trials so that the rings start on settled mirrors (an operating point of the extracted core alone, outside the benches).
 
 ## Curves
 
-The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at c3f8c45, and from `make comparator-table`.
+The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at 058f49a, and from `make comparator-table` on the same tree, and by `scripts/lead_plot.py` from the threshold bench of that CI run.
 
 ![model spectrum](plots/model_spectrum.png)
 
@@ -114,6 +119,8 @@ The plots are made by `scripts/datasheet_plots.py` from the model bench's record
 ![comparator against input](plots/comparator_vs_input.png)
 
 ![offset over the samples](plots/offset_samples.png)
+
+![lead against loop count at 0.1 mV](plots/lead_loops.png)
 
 ## Comparator core layout
 
