@@ -279,7 +279,11 @@ README names, on its extracted core, unless another run is named.
      - A whole-converter run at slow_cold on eight levels other than the
        benches' stopped with 'timestep too small' at 10.27 us.
      - serious
-     - @D6@
+     - Rings that do not run in lockstep near balance (D3). On the second
+       core, eight levels apart from the benches' (37 to 986, with 511 and
+       512) converted to the end of every deck at every corner, in decks of
+       four from reset; the cause of the earlier stop on the first core was
+       not traced further.
      - make corner-levels, codes in the README.
    * - D7
      - The model bench's free-run rig selects RUN with a behavioural switch

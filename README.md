@@ -236,15 +236,15 @@ The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this se
 
 ## Levels at every corner
 
-`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on commit bbf9111, whose circuits are those of the CI run above, reached the end of every deck, each deck taking 20 to 23 minutes of one core:
+`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on the tree of commit 058f49a reached the end of every deck, each deck taking 18 to 19.5 minutes of one core:
 
 | Level code | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 |---|---|---|---|---|---|---|---|---|
 | typ | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 | slow_cold | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
-| fast_hot | 38 | 223 | 390 | 512 | 513 | 642 | 814 | 987 |
+| fast_hot | 38 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 
-No conversion ended with LATE. At fast_hot every code is one above, because TRIM 32 leaves that corner's offset untrimmed. The earlier stop with 'timestep too small' at slow_cold came from one deck of eight levels from reset, which this target does not run.
+No conversion ended with LATE. At fast_hot the lowest level converts one code high, because TRIM 32 leaves that corner's offset untrimmed. The earlier stop with 'timestep too small' at slow_cold came from one deck of eight levels from reset on the first core, which this target does not run.
 
 ## Crossings and clock duty
 
