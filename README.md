@@ -203,7 +203,7 @@ The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
 
 ### Model against transistors
 
-`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on the tree of commit 058f49a.
+`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on a tree whose circuits and benches are those of commit 058f49a.
 
 | Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
 |---|---|---|---|---|---|---|
@@ -236,7 +236,7 @@ The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this se
 
 ## Levels at every corner
 
-`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on the tree of commit 058f49a reached the end of every deck, each deck taking 18 to 19.5 minutes of one core:
+`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on commit 15d97c0, whose circuits are those of the CI run above, reached the end of every deck, each deck taking 18 to 19.5 minutes of one core:
 
 | Level code | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 |---|---|---|---|---|---|---|---|---|
