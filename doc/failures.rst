@@ -376,8 +376,9 @@ Power transient stopped at a clock edge
    the simulation time; the tolerances are unchanged.
 
 First ring edge after four stage delays
-   On the drawn core, with PT from the second tap inverter, the model bench
-   gave ring_offset 0.80 and 1.38 mV at typ, 0.86 and 1.10 at slow_cold and
+   On the drawn core, with PT from the second tap inverter, a `signoff sim`
+   run of the model bench (two samples a corner, extracted core) gave
+   ring_offset 0.80 and 1.38 mV at typ, 0.86 and 1.10 at slow_cold and
    0.77 and 1.59 at fast_hot (samples 1 and 2), and the CI run at 058f49a
    0.05 to 2.62 mV over 8 samples a corner, 11 of 24 over 1 mV. The first edge now follows
    four stage delays and two inverters from RUN, and over that half loop
@@ -387,6 +388,17 @@ First ring edge after four stage delays
    Open: a first edge taken later without a tap that is high while its ring
    waits, for example a start that holds the rings one half loop before
    the detector is armed.
+
+Benches that read the core's netlist
+   On the drawn second core the model bench stopped with 'no starve
+   transistor on tail' and the noise bench with 'measure plus_pt_7 out of
+   interval', while both ran on the schematic. The extraction writes the
+   turned pair fingers of the N side with drain and source swapped, so the
+   N side's drain read as the tail. The noise bench's 0.2 mV test input let
+   the extracted core's larger lead a loop pass the dead zone before edge
+   NMAX + 2, and the detector stopped the rings. The core's devices are now
+   oriented by their distance in channels from their rail before the stages
+   are found, and the test input is 0.05 mV.
 
 CI time
 -------
