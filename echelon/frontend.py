@@ -12,12 +12,18 @@ RIG = bench.ROOT / "bench" / "include" / "frontend.sp"
 CYCLE_NS = 300
 SAMPLE_AT_NS = 295
 CYCLES = 8
+# the run ends just after the last cycle is read, before its EN falls at 295.75 ns
+END_AFTER_READ_NS = 0.5
 
 
 def cycle_measures(cycle):
     at = f"{(cycle - 1) * CYCLE_NS + SAMPLE_AT_NS}n"
     return [f".meas tran dec{cycle} find v(dec) at={at}",
             f".meas tran done{cycle} find v(done) at={at}"]
+
+
+def stop_ns(cycles):
+    return (cycles - 1) * CYCLE_NS + SAMPLE_AT_NS + END_AFTER_READ_NS
 
 
 def decision(cycle):
@@ -76,7 +82,7 @@ def decide_once(run, folder, name, inputs_v, trim_code, trim_search):
     measures = [line for cycle in range(1, len(inputs_v) + 1) for line in cycle_measures(cycle)]
     devices = netlist_pair_devices(run["SIGNOFF_NETLIST"]) if bench.has_mismatch(run) else []
     body = "\n".join([f".param {params} trim_code={trim_code} trim_search={int(trim_search)}",
-                      bench.inlined(RIG, folder), f".tran 0.1n {len(inputs_v) * CYCLE_NS}n 0 2n", *measures,
+                      bench.inlined(RIG, folder), f".tran 0.1n {stop_ns(len(inputs_v)):g}n 0 2n", *measures,
                       *([draws_control(devices)] if devices else [])])
     text = bench.assemble(run, f"echelon-eye front end, {name}", body)
     found = ngspice.run(text, folder, name, wanted=[line.split()[2] for line in measures])

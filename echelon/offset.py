@@ -17,8 +17,7 @@ from echelon import bench, frontend, ngspice
 from echelon.trim import MIDPOINT
 
 STEP_MV = 1.33
-SPAN_MV = 1.6
-WIDEST_MV = 8.0
+SPANS_MV = (0.8, 1.6, 8.0)
 RESOLUTION_MV = 0.1
 
 
@@ -26,23 +25,27 @@ def flip_point(decide):
     """Bracket of the input at which the decision flips, by bisection to the resolution.
 
     decide takes one input in mV and returns its decision. The search starts
-    from +-1.6 mV, which five halvings bring to 0.1 mV, and widens once to
-    +-8 mV; a flip beyond that leaves the bracket open on its side.
+    from +-0.8 mV and widens to +-1.6 and then +-8 mV on the side that the
+    flip lies beyond; a flip beyond the widest leaves the bracket open on its
+    side. Every span is a power of two of the resolution, so each bisection
+    lands on the same 0.1 mV grid.
     """
-    low, high = -SPAN_MV, SPAN_MV
+    span = SPANS_MV[0]
+    low, high = -span, span
     at_low, at_high = decide(low), decide(high)
     if at_low and not at_high:
         raise ValueError(f"decisions do not rise with the input: 1 at {low} mV, 0 at {high} mV")
-    while at_low:
-        if low <= -WIDEST_MV:
-            return -math.inf, low
-        low, high = low * WIDEST_MV / SPAN_MV, low
-        at_low = decide(low)
-    while not at_high:
-        if high >= WIDEST_MV:
-            return high, math.inf
-        low, high = high, high * WIDEST_MV / SPAN_MV
-        at_high = decide(high)
+    for wider in SPANS_MV[1:]:
+        if at_low:
+            low, high = -wider, low
+            at_low = decide(low)
+        elif not at_high:
+            low, high = high, wider
+            at_high = decide(high)
+    if at_low:
+        return -math.inf, low
+    if not at_high:
+        return high, math.inf
     while high - low > RESOLUTION_MV * (1 + 1e-9):
         middle = 0.5 * (low + high)
         if decide(middle):

@@ -88,3 +88,9 @@ def test_template_deck_takes_the_code_and_the_run_header(tmp_path, monkeypatch):
     assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
     assert ".param trim_code=23 trim_search=0" in lines
     assert lines.count(".end") == 1 and lines[-1] == ".end"
+
+
+def test_the_run_ends_after_the_last_read_and_before_en_falls():
+    assert frontend.stop_ns(1) == 295.5
+    assert frontend.stop_ns(3) == 895.5
+    assert all(float(line.split("at=")[1].rstrip("n")) < frontend.stop_ns(3) for line in frontend.cycle_measures(3))

@@ -87,7 +87,8 @@ def test_flip_point_within_a_tenth_of_a_millivolt(threshold):
     low, high = offset.flip_point(comparator(threshold, calls))
     assert low <= threshold < high
     assert high - low == pytest.approx(offset.RESOLUTION_MV)
-    assert len(calls) == 7
+    assert len(calls) == 6
+    assert round(low / offset.RESOLUTION_MV, 6).is_integer()
 
 
 @pytest.mark.parametrize("threshold", [-1.63, 1.72, -4.2, 3.3])
@@ -95,7 +96,8 @@ def test_flip_point_beyond_the_first_span(threshold):
     calls = []
     low, high = offset.flip_point(comparator(threshold, calls))
     assert low <= threshold < high and high - low == pytest.approx(offset.RESOLUTION_MV)
-    assert max(abs(value) for value in calls) == offset.WIDEST_MV
+    assert max(abs(value) for value in calls) == offset.SPANS_MV[-1]
+    assert round(low / offset.RESOLUTION_MV, 6).is_integer()
 
 
 def test_flip_point_out_of_reach_stays_open():
