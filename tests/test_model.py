@@ -91,7 +91,8 @@ def free_waves(first_lead, gain, period=3.0, count=12):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_free_rings_lead_and_gain(sign):
     found = model.free_rings(free_waves(sign * 0.5, sign * 0.02), 0.5)
-    assert found["first"] == pytest.approx(sign * 0.5, abs=1e-6)
+    # the first edge that can decide is the second rising one, a loop's gain on
+    assert found["first"] == pytest.approx(sign * 0.52, abs=1e-6)
     assert found["gain"] == pytest.approx(sign * 0.02, abs=1e-6)
     # ring N's loop is longer by the gain, and the period is the mean of both rings
     assert found["period"] == pytest.approx(3.0 + sign * 0.01, abs=1e-6)
@@ -256,6 +257,9 @@ def test_edge_pair_lags_the_right_ring():
     # trial 0: N late by 0.1 ns; trial 1: P late by 0.2 ns
     assert "5.0000n 0" in pr4 and "5.1000n 0" in nr4
     assert "17.2000n 0" in pr4 and "17.0000n 0" in nr4
+    # both taps get an arming pulse before the edge pair, ring N's a little later
+    assert "2.0000n 0" in pr4 and "3.0000n 1.2" in pr4 and "2.3000n 0" in nr4
+    assert pr4.index("2.0000n 0") < pr4.index("5.0000n 0")
 
 
 def test_simulate_needs_levels_or_a_sine(compiled, tmp_path):

@@ -50,7 +50,7 @@ T {no detector edge after DONE} 710 645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1200 0 0 {name=xdetp VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1010 -1220 0 0 {name=l167 sig_type=std_logic lab=pclk}
 C {lab_pin.sym} 1010 -1200 0 0 {name=l168 sig_type=std_logic lab=NTB}
-C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 1190 -1220 2 0 {name=l170 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1190 -1200 2 0 {name=l171 sig_type=std_logic lab=qpb}
 T {fires when the other ring is late} 1130 -1155 0 0 0.2 0.2 {}
@@ -74,7 +74,7 @@ T {no detector edge after DONE} 2390 -955 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -800 0 0 {name=xdetn VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2270 -820 0 0 {name=l276 sig_type=std_logic lab=nclk}
 C {lab_pin.sym} 2270 -800 0 0 {name=l277 sig_type=std_logic lab=PTB}
-C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=armn}
 C {lab_pin.sym} 2450 -820 2 0 {name=l279 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2450 -800 2 0 {name=l280 sig_type=std_logic lab=qnb}
 T {fires when the other ring is late} 2390 -755 0 0 0.2 0.2 {}
@@ -163,3 +163,17 @@ C {lab_pin.sym} 3510 20 0 0 {name=l1025 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3690 -20 2 0 {name=l1026 sig_type=std_logic lab=fdec}
 C {lab_pin.sym} 3690 0 2 0 {name=l1027 sig_type=std_logic lab=fdecb}
 T {winner of the last loop} 3630 45 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1600 0 0 {name=xarmp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1010 -1620 0 0 {name=l901 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 1010 -1600 0 0 {name=l902 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1010 -1580 0 0 {name=l903 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1190 -1620 2 0 {name=l904 sig_type=std_logic lab=armp}
+C {lab_pin.sym} 1190 -1600 2 0 {name=l905 sig_type=std_logic lab=armpb}
+T {arms on the first falling tap edge} 1130 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -1600 0 0 {name=xarmn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2270 -1620 0 0 {name=l906 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2270 -1600 0 0 {name=l907 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2270 -1580 0 0 {name=l908 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2450 -1620 2 0 {name=l909 sig_type=std_logic lab=armn}
+C {lab_pin.sym} 2450 -1600 2 0 {name=l910 sig_type=std_logic lab=armnb}
+T {arms on the first falling tap edge} 2390 -1555 0 0 0.2 0.2 {}
