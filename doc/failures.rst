@@ -385,9 +385,26 @@ First ring edge after four stage delays
    the start-up, not the steady starve current, sets much of each ring's
    delay, so its offset differs from the loops'. The lead a loop itself is
    steady from the first loop (lead_growth 0.90 to 0.91, threshold bench).
-   Open: a first edge taken later without a tap that is high while its ring
-   waits, for example a start that holds the rings one half loop before
-   the detector is armed.
+
+   Each stage edge carries the mismatch of its own starve device, so an
+   edge that follows four stage delays averages four of them while a loop
+   averages all ten. The free-run waveforms that the model bench wrote in
+   that CI run, read with the bench's own edge finder (free_rings), give for
+   each sample the offset of every rising tap edge:
+   against the loops' offset, the first edge lies 0.05 to 2.62 mV away, the
+   second 0.00 to 0.75 mV and the third 0.00 to 0.43 mV. With the first
+   stage held high by its NAND with RUN, a node that waits low rises first
+   after two or four stage delays, so a later first edge needs memory. Each detector flop is now held in
+   reset by a kit flop of its own ring (sg13g2_dfrbp_1, clocked by the
+   complement tap, reset by EN), which lets it go at the ring's first
+   falling tap edge, so the first edge that can decide is the second rising
+   one, fourteen stage delays from RUN. A ring stopped by a large input
+   never arms its own flop, and the other ring decides on its second edge
+   (bench comparator, schematic vco_decide, extracted core: 0 errors at
+   typ, slow_cold and fast_hot, the large inputs decided 5.1 ns after EN at
+   typ instead of 1.9 ns). The model bench on typ samples 1 and 2 gave
+   ring_offset 0.26 and 0.41 mV. The 68 transistors of the two flops make
+   every run with the comparator longer.
 
 Benches that read the core's netlist
    On the drawn second core the model bench stopped with 'no starve
