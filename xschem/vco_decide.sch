@@ -26,10 +26,6 @@ C {lab_pin.sym} -640 380 0 0 {name=l63 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -640 420 0 0 {name=l64 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} -520 400 2 0 {name=l65 sig_type=std_logic lab=RUN}
 T {rings run while EN and not DONE} -550 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 600 0 0 {name=CWRUN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -580 570 2 0 {name=l66 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} -580 630 2 0 {name=l67 sig_type=std_logic lab=VSS}
-T {run line to both rings} -550 645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 0 0 0 {name=xdz1p VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 640 0 0 0 {name=l158 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 720 0 2 0 {name=l159 sig_type=std_logic lab=pz1}
@@ -102,18 +98,6 @@ C {lab_pin.sym} 2280 400 0 0 {name=l304 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 2280 440 0 0 {name=l305 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2440 400 2 0 {name=l306 sig_type=std_logic lab=DEC}
 T {arbiter counts only when forced} 2390 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2360 600 0 0 {name=CWDONE model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2360 570 2 0 {name=l307 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2360 630 2 0 {name=l308 sig_type=std_logic lab=VSS}
-T {output wire} 2390 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1200 0 0 {name=CWDEC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1230 2 0 {name=l309 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 2780 -1170 2 0 {name=l310 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1000 0 0 {name=CWLOOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1030 2 0 {name=l311 sig_type=std_logic lab=LOOP}
-C {lab_pin.sym} 2780 -970 2 0 {name=l312 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -955 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1200 0 0 {name=xmutp VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 3140 -1220 0 0 {name=l1001 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 3140 -1180 0 0 {name=l1002 sig_type=std_logic lab=gn}
