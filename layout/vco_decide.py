@@ -23,16 +23,19 @@ PINS = {
     "sg13g2_inv_1": {"A": (0.465, 1.685), "Y": (0.97, 1.685)},
     "sg13g2_nor2_1": {"A": (0.455, 1.685), "B": (1.475, 1.685), "Y": (0.975, 0.9)},
     "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 1.685)},
-    "sg13g2_and2_1": {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.155, 2.6)},
+    "sg13g2_and2_1": {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.155, 2.0)},
     "sg13g2_or3_1": {"A": (1.905, 1.7), "B": (1.325, 1.7), "C": (0.66, 1.7), "X": (2.875, 2.69)},
     "sg13g2_a21o_1": {"A1": (2.395, 1.76), "A2": (2.865, 0.685), "B1": (1.9, 1.76), "X": (0.385, 2.63)},
-    "sg13g2_dfrbp_1": {"D": (0.43, 1.48), "D_LOW": (0.43, 1.78), "D_HIGH": (0.43, 1.18),
+    "sg13g2_dfrbp_1": {"D": (0.43, 1.48), "D_TOP": (0.43, 1.78), "D_BOTTOM": (0.43, 1.18),
                        "RESET_B": (2.45, 1.74), "CLK": (6.72, 1.68), "Q": (13.35, 2.63)},
 }
 WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_nand2_1": 1.92, "sg13g2_and2_1": 2.4,
          "sg13g2_or3_1": 3.36, "sg13g2_a21o_1": 3.36, "sg13g2_dfrbp_1": 13.92,
          "sg13g2_fill_1": 0.48, "sg13g2_fill_2": 0.96}
 ROW = 3.78
+# open Metal3 on wn and qn, for the loads that only their twins have (the
+# arbiter's D on wp, the decision gate's B1 on qp), lengths from extraction
+WN_DUMMY, QN_DUMMY = 7.6, 2.0
 EDGE = 17.28                      # half width, 36 sites of 0.48 um on each side of the axis
 side = 1                          # -1 draws the mirror image about x = 0
 cells = {}
@@ -134,8 +137,8 @@ def label(name, text, x, y, half=0.1):
 for side in (1, -1):
     q = "p" if side > 0 else "n"
     fill(-EDGE, -11.04, 0)
-    for k, kind in enumerate(("inv_1", "inv_1", "inv_1")):
-        place(f"xdz{k + 1}{q}", kind, -11.04 + 1.44 * k, 0)
+    for k in range(3):
+        place(f"xdz{k + 1}{q}", "inv_1", -11.04 + 1.44 * k, 0)
     place(f"xgate{q}", "nor2_1", -6.72, 0)
     place(f"xgrant{q}", "inv_1", -4.8, 0)
     place(f"xmut{q}", "nand2_1", -3.36, 0)
@@ -176,11 +179,11 @@ for side in (1, -1):
     q, other = ("p", "n") if side > 0 else ("n", "p")
     ring, ringb = ("PT", "NTB") if side > 0 else ("NT", "PTB")
 
-    # ring tap into the dead zone, the mutex and the loop gate; the loop
-    # gate's pins differ, so each side ends where its own pin is and the port
-    # end is trimmed to keep the two lengths equal
+    # ring tap into the dead zone, the mutex and the loop gate; each side ends
+    # on its own pin of xloop, and the PT lead is the shorter by what the
+    # larger A pin adds, as extracted
     loop_pin = pin("xloop", "A" if side > 0 else "B")
-    port = -EDGE if side > 0 else -EDGE + 0.535
+    port = -EDGE + 1.5 if side > 0 else -EDGE + 0.535
     net(1.165, [pin(f"xdz1{q}", "A"), pin(f"xmut{q}", "A"), loop_pin], ends=[port])
     label("m3", ring, port + 0.1, 1.165)
 
@@ -197,10 +200,6 @@ for side in (1, -1):
     jumper(pin(f"xdz3{q}", "Y")[0], pin(f"xgate{q}", "A")[0], 1.685)
     net(3.0, [pin(f"xgate{q}", "Y"), pin(f"xdet{q}", "CLK")])
 
-    # mutex: the two grant nets sit 0.6 um above and below the pin row, so
-    # that their stubs are alike
-    net(2.92 if side > 0 else 0.45, [pin(f"xmut{q}", "Y"), pin(f"xgrant{q}", "A"), pin(f"xmut{other}", "B")])
-
     # grant into the arbiter flop; the N grant ends open over xforced's D,
     # so that both grant buffers see the same wire
     x, y = pin(f"xgrant{q}", "Y")
@@ -209,21 +208,48 @@ for side in (1, -1):
     hop(-3.3, 3.9, 14.6)
     m3(14.6, -3.3, -0.43)
     if side > 0:
-        x, y = pin("xarb", "D_HIGH")
+        x, y = pin("xarb", "D_BOTTOM")
         drop(x, y, 14.6)
     else:
         drop(-0.43, 13.94, 14.6, contact=False)
+        m3(14.6, -3.3, -3.3 - WN_DUMMY)
+side = 1
+
+# mutex: each grant net runs on the upper track on its own side and on the
+# lower one across the axis; the stepping net goes over the other on a middle
+# track, which keeps the two nets the same length
+def grants(simple, stepping):
+    for x, y in (pin(f"xmut{simple}", "Y"), pin(f"xgrant{simple}", "A")):
+        drop(x, y, 3.3)
+    drop(*pin(f"xmut{stepping}", "B"), 2.3)
+    m3(3.3, pin(f"xgrant{simple}", "A")[0], 0.0)
+    hop(0.0, 3.3, 2.3)
+    m3(2.3, 0.0, pin(f"xmut{stepping}", "B")[0])
+    for x, y in (pin(f"xmut{stepping}", "Y"), pin(f"xgrant{stepping}", "A")):
+        drop(x, y, 3.3)
+    drop(*pin(f"xmut{simple}", "B"), 2.3)
+    m3(3.3, 0.55, pin(f"xgrant{stepping}", "A")[0])
+    hop(0.55, 3.3, 2.8)
+    m3(2.8, 0.55, -0.55)
+    hop(-0.55, 2.8, 2.3)
+    m3(2.3, -0.55, pin(f"xmut{simple}", "B")[0])
+
+
+# drawn mirrored, so that gp steps: the other way round gp extracted 2.7 %
+# under gn, because LOOP rises beside the stepping net
+side = -1
+grants("n", "p")
 side = 1
 
 # detector outputs into the done and decision gates
 net(4.45, [pin("xdetp", "Q"), pin("xdone", "A"), pin("xdec", "B1")])
-net(6.4, [pin("xdetn", "Q"), pin("xdone", "B")])
+net(6.4, [pin("xdetn", "Q"), pin("xdone", "B")], ends=[pin("xdone", "B")[0] - QN_DUMMY])
 
 # done back to both detector clock gates and to the run gate
 x, y = pin("xdone", "X")
-via1(x, y)
-hop(x, 3.45, 10.6)
-net(3.45, [pin("xgatep", "B"), pin("xgaten", "B")], ends=[x])
+drop(x, y, 10.6)
+via2(x, 5.3)
+net(5.3, [pin("xgatep", "B"), pin("xgaten", "B")], ends=[x])
 net(10.6, [pin("xrun", "B")], ends=[x])
 label("m3", "DONE", 6.2, 10.6)
 
@@ -239,7 +265,8 @@ net(11.0, [pin("xrd6", "Y"), pin("xarb", "CLK")])
 # flags: forced and the arbiter's winner
 net(6.9, [pin("xarb", "Q"), pin("xdec", "A1")])
 net(7.4, [pin("xforced", "Q"), pin("xdone", "C"), pin("xdec", "A2")])
-x, y = pin("xforced", "D_LOW")
+# xforced's D held at VDD
+x, y = pin("xforced", "D_TOP")
 via1(x, y)
 m2(x, y, 3 * ROW)
 via1(x, 3 * ROW)
