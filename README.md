@@ -9,7 +9,7 @@ The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC t
 ```
  VINP ─[dac_switch x11]─┬─ cdac (P) ─ TOPP ─┬─[top_switch]─ VCMC ─ vcm_divider
                         │   trim_dac ───────┤
- VREFP, VREFN ──────────┤                   ├── vco_comparator: vco_core (drawn) + vco_decide ── DONE, DEC, LOOP
+ VREFP, VREFN ──────────┤                   ├── vco_comparator: vco_core + vco_decide (drawn) ── DONE, DEC, LOOP
                         │   trim_dac ───────┤          ▲ EN, FORCE
  VINN ─[dac_switch x11]─┴─ cdac (N) ─ TOPN ─┴─[top_switch]       │
         ▲ SAMPLE, B[9:0]        ▲ TOPRST, TRIM[5:0]     echelon_eye_logic: sar_logic + loop_counter
@@ -108,9 +108,9 @@ The whole run took 64 minutes on 8 cores and used 462 CPU-minutes (user and syst
 
 An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
-## Comparator core layout
+## Comparator layout
 
-The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide (dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells) stays schematic, and spice/vco_comparator.spice joins the two.
+The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide holds the dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells. It is drawn by `layout/vco_decide.py`, which places the kit's standard cells from sg13g2_stdcell.gds and wires them by coordinate on Metal2 and Metal3, and `make` writes build/gds/vco_decide.gds from it. spice/vco_comparator.spice joins the two.
 
 One band cell holds a ring with its RUN buffer, its diode load, copy and nmos diode, its two decaps (over the rows, on Metal5 and TopMetal1) and its own VDD and VSS rails. It is placed above the axis for ring P and mirrored below it for ring N, so the two rings are the same wiring. The rails of the bands and the pair's own substrate rails meet only on the Metal3 buses at the left edge, which carry the VDD, VSS and RUN pins. The input pair lies on the axis between the bands: 16 fingers of 5/0.5 um in the order ABBABAAB ABBABAAB (common centroid), each B finger an A finger turned by 180 degrees, so that the row turned about its centre swaps INP with INN and dp with dn; dp and dn each rise on Metal3 at the centre into their band. The tail (four 1/1 um devices) and the bias diode sit right of the pair on the axis, and the rhigh resistor runs up the right edge.
 
@@ -125,7 +125,35 @@ One band cell holds a ring with its RUN buffer, its diode load, copy and nmos di
 | ring nodes, ring P / ring N | 0.14 to 3.28 fF a node, equal to within 0.005 fF |
 | dp / dn | 28.240 / 28.244 fF (0.012 %) |
 
-Every bench of signoff/echelon_eye.toml simulates the extracted vco_core in place of its schematic, and the schematic carries no estimated wire loads for it. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of the drawn core and holds the comparator bench on it to 120 ns and 0 errors. Its two rows stay open in signoff/pending because vco_decide is not drawn, and their items core_decision_time/schematic and core_errors/schematic hold the figures, simulated with the extracted vco_core beside the schematic vco_decide.
+vco_decide is four abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the dead-zone inverters with the detector clock gates, grant buffers and mutex gates, then the two detector flops with xdone and xdec between them, then the capture delay with xenb and xrun, and at the top the arbiter and forced flops. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows.
+
+Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. The PT lead is 0.97 um shorter than the NT lead because xloop's A pin is larger than its B pin. Open Metal3 on wn (7.6 um) and on qn (2.0 um) stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
+
+![vco_decide layout](doc/vco_decide_layout.png)
+
+| Item | Figure |
+|---|---|
+| area | 585 um2, 37.2 x 15.7 um |
+| DRC (kit KLayout deck, one thread) | no violation |
+| LVS (Magic and Netgen) | 208 devices and 13 ports match |
+| extracted wiring, capacitance only | 131.9 fF in all |
+
+| Twin nets | P (fF) | N (fF) |
+|---|---|---|
+| PT / NT | 3.038 | 3.039 |
+| PTB / NTB | 0.712 | 0.709 |
+| pz1 / nz1 | 1.055 | 1.056 |
+| pz2 / nz2 | 1.063 | 1.065 |
+| pz3 / nz3 | 1.096 | 1.096 |
+| pclk / nclk | 2.309 | 2.308 |
+| qp / qn | 3.404 | 3.397 |
+| qpb / qnb | 0.623 | 0.621 |
+| gp / gn | 4.246 | 4.255 |
+| wp / wn | 3.686 | 3.689 |
+
+Each figure is the sum of every capacitance on the net in build/extracted/vco_decide.spice, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins.
+
+Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. `signoff run signoff/vco_comparator.toml -j 2` on the two drawn cells ended `SIGNOFF PASS`, with the longest decision (forced) at 26.6 / 36.0 / 55.4 ns (fast_hot / typ / slow_cold) and no error. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision.
 
 ## Pins
 
