@@ -417,6 +417,47 @@ Benches that read the core's netlist
    oriented by their distance in channels from their rail before the stages
    are found, and the test input is 0.05 mV.
 
+Decision logic drawing
+----------------------
+
+Supplies on no port
+   The first LVS of vco_decide put every NMOS body on an untied substrate
+   net, the PMOS bodies on two well nets, and left the VDD and VSS ports
+   empty. The Metal1 extensions from the rows to the supply straps started
+   10 nm outside the row edge and never touched the kit's rails. They now
+   overlap the rails by 0.1 um.
+
+Vias off grid
+   DRC found Via1, Via2, Metal2 and Metal3 off the 5 nm grid, with width
+   and enclosure errors at the same places. The via centres had been taken
+   from the LEF pin centres, which lie on a 2.5 nm grid. Every via spot is
+   now chosen on the 5 nm grid.
+
+DONE open at xdone
+   After DONE's lower track moved up into the detector row, LVS found the
+   output of xdone on a net of its own, because the Metal2 started at the
+   new track and no longer covered the via on the pin below. The Metal2 now
+   runs from the pin's via to the upper track, with a Via2 on the lower one.
+
+Twin nets apart
+   As first drawn, gp and gn were 15 % apart in extracted capacitance, PT
+   and NT 3.4 %, and wp/wn and qp/qn 15 and 14 %. gp ran beside DONE, and
+   two cross-coupled nets cannot be exact mirror images where they cross
+   the axis. DONE moved to the detector row, and each grant net runs on the
+   upper track on its own side and on the lower one across the axis, one
+   stepping over the other on a middle track so that both have the same
+   length. With gn stepping, gp was 2.7 % low because LOOP rises beside the
+   stepping net, so gp steps. xloop's A pin (PT) is larger than its B pin
+   (NT), so the PT port lead is 0.97 um shorter. xarb's D loads only wp and
+   xdec's B1 only qp, so wn and qn carry open Metal3 of 7.6 and 2.0 um,
+   sized from the extraction. Every twin pair is now within 0.5 %.
+
+Fault that the drawing hid
+   Once vco_decide was simulated from its extraction, the swapped-flop
+   fault, which changed only the schematic, would fail LVS and never reach
+   a bench. The patch now makes the same change in the layout script, and
+   its build makes the GDS as well.
+
 CI time
 -------
 
