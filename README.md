@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s SAR ADC hard macro on IHP SG13G2, the diagnostics converter of an optical-transceiver chip. It digitises received optical power, laser bias current and die temperature from a 1.2 V supply (1.08 V to 1.32 V) over -40 C to 85 C, with a 1.6 Vpp differential full scale. The clock (16 MHz) and the references (1.0 V and 0.2 V) come from outside the macro.
 
-The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
+The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. Each detector flop is held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, fourteen stage delays after RUN, and it sees nearly the offset of the loops. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
 
 ## Block diagram
 
