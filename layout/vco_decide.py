@@ -35,7 +35,7 @@ WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_nand2_1": 1.92, "s
 ROW = 3.78
 # open Metal3 on wn and qn, for the loads that only their twins have (the
 # arbiter's D on wp, the decision gate's B1 on qp), lengths from extraction
-WN_DUMMY, QN_DUMMY = 7.6, 2.0
+WN_DUMMY, QN_DUMMY = 5.4, 2.0
 EDGE = 17.28                      # half width, 36 sites of 0.48 um on each side of the axis
 side = 1                          # -1 draws the mirror image about x = 0
 cells = {}
@@ -132,7 +132,7 @@ def label(name, text, x, y, half=0.1):
     top.shapes(layer[name + "pin"]).insert(db.DText(text, db.DTrans(db.DVector(side * x, y))))
 
 
-# rows, bottom up: gates and mutex, detectors, loop delay, flags
+# rows, bottom up: gates and mutex, detectors, loop delay, flags, arming
 # The P half is drawn at x < 0 and its image makes the N half.
 for side in (1, -1):
     q = "p" if side > 0 else "n"
@@ -144,6 +144,8 @@ for side in (1, -1):
     place(f"xmut{q}", "nand2_1", -3.36, 0)
     place(f"xdet{q}", "dfrbp_1", -EDGE, 1)
     fill(-EDGE, -13.92, 3)
+    fill(-EDGE, -13.92, 4)
+    place(f"xarm{q}", "dfrbp_1", -13.92, 4, flip=True)
 side = 1
 place(None, "fill_1", -1.44, 0)
 place("xloop", "and2_1", -0.96, 0)
@@ -161,13 +163,13 @@ place("xforced", "dfrbp_1", 0.0, 3)
 
 # supply straps outside the rows, both sides alike
 for side in (1, -1):
-    for k in range(5):
+    for k in range(6):
         y = k * ROW
         x = -18.4 if k % 2 == 0 else -17.8
         box("m1", -EDGE + 0.1, y - 0.22, x - 0.2, y + 0.22)
         via1(x, y)
     box("m2", -18.55, -0.3, -18.25, 4 * ROW + 0.3)
-    box("m2", -17.95, ROW - 0.3, -17.65, 3 * ROW + 0.3)
+    box("m2", -17.95, ROW - 0.3, -17.65, 5 * ROW + 0.3)
 side = 1
 label("m2", "VSS", -18.4, 2 * ROW)
 label("m2", "VDD", -17.8, 2 * ROW)
@@ -213,6 +215,11 @@ for side in (1, -1):
     else:
         drop(-0.43, 13.94, 14.6, contact=False)
         m3(14.6, -3.3, -3.3 - WN_DUMMY)
+
+    # arming flop's output into the detector's reset
+    x, y = pin(f"xarm{q}", "Q")
+    via1(x, y, pad=0.2)
+    net(y, [(x, y), pin(f"xdet{q}", "RESET_B")])
 side = 1
 
 # mutex: each grant net runs on the upper track on its own side and on the
@@ -240,6 +247,34 @@ def grants(simple, stepping):
 side = -1
 grants("n", "p")
 side = 1
+
+
+# ring complements: each leaves its detector's D up the outer edge to the
+# upper track and clocks the arming flop of the other half, so they cross at
+# the axis in the manner of the grants
+def complements(simple, stepping):
+    x, y = pin(f"xdet{simple}", "D")
+    m2(x, y, 16.3)
+    via2(x, 16.3)
+    m3(16.3, x, 0.0)
+    hop(0.0, 16.3, 15.4)
+    x, y = pin(f"xarm{stepping}", "CLK")
+    drop(x, y, 15.4)
+    m3(15.4, 0.0, x)
+
+    x, y = pin(f"xdet{stepping}", "D")
+    m2(x, y, 16.3)
+    via2(x, 16.3)
+    m3(16.3, x, 0.55)
+    hop(0.55, 16.3, 15.85)
+    m3(15.85, 0.55, -0.55)
+    hop(-0.55, 15.85, 15.4)
+    x, y = pin(f"xarm{simple}", "CLK")
+    drop(x, y, 15.4)
+    m3(15.4, -0.55, x)
+
+
+complements("p", "n")
 
 # detector outputs into the done and decision gates
 net(4.45, [pin("xdetp", "Q"), pin("xdone", "A"), pin("xdec", "B1")])
@@ -272,9 +307,10 @@ m2(x, y, 3 * ROW)
 via1(x, 3 * ROW)
 
 # enable, its inverse and run
-net(12.2, [pin("xdetp", "RESET_B"), pin("xdetn", "RESET_B"), pin("xarb", "RESET_B"),
-           pin("xforced", "RESET_B"), pin("xenb", "A")], ends=[-EDGE])
-label("m3", "EN", -EDGE + 0.15, 12.2)
+net(12.2, [pin("xarb", "RESET_B"), pin("xforced", "RESET_B"), pin("xenb", "A"),
+           pin("xarmp", "RESET_B"), pin("xarmn", "RESET_B")])
+net(17.4, [pin("xarmp", "D_TOP"), pin("xarmp", "RESET_B"), pin("xarmn", "D_TOP"), pin("xarmn", "RESET_B")])
+label("m3", "EN", -1.5, 17.4)
 jumper(pin("xenb", "Y")[0], pin("xrun", "A")[0], pin("xenb", "Y")[1])
 label("m2", "ENB", 5.75, pin("xenb", "Y")[1])
 

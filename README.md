@@ -125,35 +125,36 @@ One band cell holds a ring with its RUN buffer, its diode load, copy and nmos di
 | ring nodes, ring P / ring N | 0.14 to 3.28 fF a node, equal to within 0.005 fF |
 | dp / dn | 28.240 / 28.244 fF (0.012 %) |
 
-vco_decide is four abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the dead-zone inverters with the detector clock gates, grant buffers and mutex gates, then the two detector flops with xdone and xdec between them, then the capture delay with xenb and xrun, and at the top the arbiter and forced flops. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows.
+vco_decide is five abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the dead-zone inverters with the detector clock gates, grant buffers and mutex gates, then the two detector flops with xdone and xdec between them, then the capture delay with xenb and xrun, then the arbiter and forced flops, and at the top the two arming flops (xarmp and xarmn), which hold each detector flop in reset until its own ring's first falling edge. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows. EN reaches the arming flops' D and RESET_B on a track across the axis in the top row.
 
-Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. The PT lead is 0.97 um shorter than the NT lead because xloop's A pin is larger than its B pin. Open Metal3 on wn (7.6 um) and on qn (2.0 um) stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
+Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. The PT lead is 0.97 um shorter than the NT lead because xloop's A pin is larger than its B pin. Each arming flop is clocked by its own ring's complement, which enters at the other half's detector D, so PTB and NTB rise on Metal2 at the outer ends and cross at the axis in the top row in the same way, with PTB stepping over NTB. Open Metal3 on wn (5.4 um) and on qn (2.0 um) stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
 
 ![vco_decide layout](doc/vco_decide_layout.png)
 
 | Item | Figure |
 |---|---|
-| area | 585 um2, 37.2 x 15.7 um |
+| area | 729 um2, 37.2 x 19.6 um |
 | DRC (kit KLayout deck, one thread) | no violation |
-| LVS (Magic and Netgen) | 208 devices and 13 ports match |
-| extracted wiring, capacitance only | 131.9 fF in all |
+| LVS (Magic and Netgen) | 276 devices and 13 ports match |
+| extracted wiring, capacitance only | 175.5 fF in all |
 
 | Twin nets | P (fF) | N (fF) |
 |---|---|---|
 | PT / NT | 3.038 | 3.039 |
-| PTB / NTB | 0.712 | 0.709 |
+| PTB / NTB | 5.666 | 5.697 |
 | pz1 / nz1 | 1.055 | 1.056 |
 | pz2 / nz2 | 1.063 | 1.065 |
 | pz3 / nz3 | 1.096 | 1.096 |
 | pclk / nclk | 2.309 | 2.308 |
-| qp / qn | 3.404 | 3.397 |
+| qp / qn | 3.403 | 3.396 |
 | qpb / qnb | 0.623 | 0.621 |
 | gp / gn | 4.246 | 4.255 |
-| wp / wn | 3.686 | 3.689 |
+| wp / wn | 3.882 | 3.885 |
+| armp / armn | 5.042 | 5.034 |
 
-Each figure is the sum of every capacitance on the net in build/extracted/vco_decide.spice, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins.
+The area, DRC, LVS and wiring figures come from `signoff run signoff/vco_comparator.toml --only drc,lvs,pex -j 2` on this drawing. Each twin figure is the sum of every capacitance on the net in the vco_decide netlist extracted by that run, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins. PTB / NTB is the widest pair, at 0.54 %.
 
-Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. `signoff run signoff/vco_comparator.toml -j 2` on the two drawn cells ended `SIGNOFF PASS`, with the longest decision (forced) at 26.6 / 36.0 / 55.4 ns (fast_hot / typ / slow_cold) and no error. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision.
+Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. On this drawing, `signoff sim signoff/vco_comparator.toml comparator --corner typ` met both rows, with the longest decision (forced) at 36.0 ns, the others between 5.0 and 7.4 ns, and no error. The bench has not been run at the other corners on this drawing, and neither has the whole `signoff run`. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision. On a patched copy of this tree, `signoff extract signoff/vco_comparator.toml vco_decide` matched and the comparator bench at typ reported 26 errors in 27 decisions.
 
 ## Pins
 
