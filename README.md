@@ -110,7 +110,7 @@ An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix 
 
 ## Comparator layout
 
-The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide holds the dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells. It is drawn by `layout/vco_decide.py`, which places the kit's standard cells from sg13g2_stdcell.gds and wires them by coordinate on Metal2 and Metal3, and `make` writes build/gds/vco_decide.gds from it. spice/vco_comparator.spice joins the two.
+The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide holds the dead-zone delays, detector flops with their arming flops, mutex arbiter, loop and done logic, all kit cells. It is drawn by `layout/vco_decide.py`, which places the kit's standard cells from sg13g2_stdcell.gds and wires them by coordinate on Metal2 and Metal3, and `make` writes build/gds/vco_decide.gds from it. spice/vco_comparator.spice joins the two.
 
 One band cell holds a ring with its RUN buffer, its diode load, copy and nmos diode, its two decaps (over the rows, on Metal5 and TopMetal1) and its own VDD and VSS rails. It is placed above the axis for ring P and mirrored below it for ring N, so the two rings are the same wiring. The rails of the bands and the pair's own substrate rails meet only on the Metal3 buses at the left edge, which carry the VDD, VSS and RUN pins. The input pair lies on the axis between the bands: 16 fingers of 5/0.5 um in the order ABBABAAB ABBABAAB (common centroid), each B finger an A finger turned by 180 degrees, so that the row turned about its centre swaps INP with INN and dp with dn; dp and dn each rise on Metal3 at the centre into their band. The tail (four 1/1 um devices) and the bias diode sit right of the pair on the axis, and the rhigh resistor runs up the right edge.
 
