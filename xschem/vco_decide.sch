@@ -148,16 +148,24 @@ C {lab_pin.sym} 3690 -20 2 0 {name=l1026 sig_type=std_logic lab=fdec}
 C {lab_pin.sym} 3690 0 2 0 {name=l1027 sig_type=std_logic lab=fdecb}
 T {winner of the last loop} 3630 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1600 0 0 {name=xarmp VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 1010 -1620 0 0 {name=l901 sig_type=std_logic lab=PTB}
+C {lab_pin.sym} 1010 -1620 0 0 {name=l901 sig_type=std_logic lab=armclkp}
 C {lab_pin.sym} 1010 -1600 0 0 {name=l902 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1010 -1580 0 0 {name=l903 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1190 -1620 2 0 {name=l904 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 1190 -1600 2 0 {name=l905 sig_type=std_logic lab=armpb}
 T {arms on the first falling tap edge} 1130 -1555 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -1600 0 0 {name=xarmn VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2270 -1620 0 0 {name=l906 sig_type=std_logic lab=NTB}
+C {lab_pin.sym} 2270 -1620 0 0 {name=l906 sig_type=std_logic lab=armclkn}
 C {lab_pin.sym} 2270 -1600 0 0 {name=l907 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2270 -1580 0 0 {name=l908 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 2450 -1620 2 0 {name=l909 sig_type=std_logic lab=armn}
 C {lab_pin.sym} 2450 -1600 2 0 {name=l910 sig_type=std_logic lab=armnb}
 T {arms on the first falling tap edge} 2390 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -1600 0 0 {name=xarmclkp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 640 -1600 0 0 {name=l911 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 720 -1600 2 0 {name=l912 sig_type=std_logic lab=armclkp}
+T {own clock, so that the other ring's complement carries no extra load} 710 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 -1600 0 0 {name=xarmclkn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1900 -1600 0 0 {name=l913 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1980 -1600 2 0 {name=l914 sig_type=std_logic lab=armclkn}
+T {own clock, so that the other ring's complement carries no extra load} 1970 -1555 0 0 0.2 0.2 {}
