@@ -458,6 +458,31 @@ Fault that the drawing hid
    a bench. The patch now makes the same change in the layout script, and
    its build makes the GDS as well.
 
+Arming clock on the detector data
+   The first drawing of the arming flops clocked each from its own ring's
+   complement, which it took from the other half's detector D and routed
+   across the axis. That put 5.7 fF on PTB and NTB in place of 0.7 fF, and
+   the model bench found no dead-zone edge between 0.020 and 0.300 ns. Each
+   arming flop is now clocked by an inverter of its own ring's tap
+   (xarmclkp, xarmclkn) in the bottom row, whose output carries the long
+   wire to the top row, and PTB and NTB again go only to the detector D
+   pins (0.732 fF each as extracted).
+
+Dead zone narrower as extracted
+   With the arming inverters drawn, the model bench at typ gave a dead zone
+   of 0.04 and 0.03 ns on samples 1 and 2, against 0.08 ns on both with
+   `--schematic`. The dead-zone deck of sample 1, run again by hand on the
+   nominal models, gave 0.03 ns with the extracted vco_decide and 0.07 ns
+   with its schematic. Removing every capacitance from the extracted
+   netlist left P 0.05 and N 0.03 ns on sample 1, so the wiring does not
+   set the difference. Setting the extracted devices back from pre_layout=0
+   to the models' default of 1 gave 0.07 ns. The extraction writes
+   pre_layout=0, which takes out the gate overlap that the models otherwise
+   estimate, so the kit cells' flops and the dead-zone inverters switch
+   faster than on the schematic. The comparator bench at typ then decides
+   +-0.39 mV at the first armed edge (7.7 ns). The dead zone is still open
+   on the drawing.
+
 CI time
 -------
 

@@ -35,7 +35,7 @@ WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_nand2_1": 1.92, "s
 ROW = 3.78
 # open Metal3 on wn and qn, for the loads that only their twins have (the
 # arbiter's D on wp, the decision gate's B1 on qp), lengths from extraction
-WN_DUMMY, QN_DUMMY = 5.4, 2.0
+WN_DUMMY, QN_DUMMY = 7.3, 2.0
 EDGE = 17.28                      # half width, 36 sites of 0.48 um on each side of the axis
 side = 1                          # -1 draws the mirror image about x = 0
 cells = {}
@@ -136,7 +136,8 @@ def label(name, text, x, y, half=0.1):
 # The P half is drawn at x < 0 and its image makes the N half.
 for side in (1, -1):
     q = "p" if side > 0 else "n"
-    fill(-EDGE, -11.04, 0)
+    fill(-EDGE, -12.48, 0)
+    place(f"xarmclk{q}", "inv_1", -12.48, 0)
     for k in range(3):
         place(f"xdz{k + 1}{q}", "inv_1", -11.04 + 1.44 * k, 0)
     place(f"xgate{q}", "nor2_1", -6.72, 0)
@@ -181,12 +182,12 @@ for side in (1, -1):
     q, other = ("p", "n") if side > 0 else ("n", "p")
     ring, ringb = ("PT", "NTB") if side > 0 else ("NT", "PTB")
 
-    # ring tap into the dead zone, the mutex and the loop gate; each side ends
-    # on its own pin of xloop, and the PT lead is the shorter by what the
-    # larger A pin adds, as extracted
+    # ring tap into the arming clock, the dead zone, the mutex and the loop
+    # gate; each side ends on its own pin of xloop, and the PT lead is the
+    # shorter by what the larger A pin adds, as extracted
     loop_pin = pin("xloop", "A" if side > 0 else "B")
     port = -EDGE + 1.5 if side > 0 else -EDGE + 0.535
-    net(1.165, [pin(f"xdz1{q}", "A"), pin(f"xmut{q}", "A"), loop_pin], ends=[port])
+    net(1.165, [pin(f"xarmclk{q}", "A"), pin(f"xdz1{q}", "A"), pin(f"xmut{q}", "A"), loop_pin], ends=[port])
     label("m3", ring, port + 0.1, 1.165)
 
     # other ring's complement into the detector's D
@@ -215,6 +216,15 @@ for side in (1, -1):
     else:
         drop(-0.43, 13.94, 14.6, contact=False)
         m3(14.6, -3.3, -3.3 - WN_DUMMY)
+
+    # arming clock up the outer edge, clear of the capture delay, to the top row
+    x, y = pin(f"xarmclk{q}", "Y")
+    drop(x, y, 2.5)
+    m3(2.5, x, -16.0)
+    x, y = pin(f"xarm{q}", "CLK")
+    hop(-16.0, 2.5, y)
+    via1(x, y, pad=0.2)
+    net(y, [(x, y)], ends=[-16.0])
 
     # arming flop's output into the detector's reset
     x, y = pin(f"xarm{q}", "Q")
@@ -247,34 +257,6 @@ def grants(simple, stepping):
 side = -1
 grants("n", "p")
 side = 1
-
-
-# ring complements: each leaves its detector's D up the outer edge to the
-# upper track and clocks the arming flop of the other half, so they cross at
-# the axis in the manner of the grants
-def complements(simple, stepping):
-    x, y = pin(f"xdet{simple}", "D")
-    m2(x, y, 16.3)
-    via2(x, 16.3)
-    m3(16.3, x, 0.0)
-    hop(0.0, 16.3, 15.4)
-    x, y = pin(f"xarm{stepping}", "CLK")
-    drop(x, y, 15.4)
-    m3(15.4, 0.0, x)
-
-    x, y = pin(f"xdet{stepping}", "D")
-    m2(x, y, 16.3)
-    via2(x, 16.3)
-    m3(16.3, x, 0.55)
-    hop(0.55, 16.3, 15.85)
-    m3(15.85, 0.55, -0.55)
-    hop(-0.55, 15.85, 15.4)
-    x, y = pin(f"xarm{simple}", "CLK")
-    drop(x, y, 15.4)
-    m3(15.4, -0.55, x)
-
-
-complements("p", "n")
 
 # detector outputs into the done and decision gates
 net(4.45, [pin("xdetp", "Q"), pin("xdone", "A"), pin("xdec", "B1")])

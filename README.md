@@ -125,9 +125,9 @@ One band cell holds a ring with its RUN buffer, its diode load, copy and nmos di
 | ring nodes, ring P / ring N | 0.14 to 3.28 fF a node, equal to within 0.005 fF |
 | dp / dn | 28.240 / 28.244 fF (0.012 %) |
 
-vco_decide is five abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the dead-zone inverters with the detector clock gates, grant buffers and mutex gates, then the two detector flops with xdone and xdec between them, then the capture delay with xenb and xrun, then the arbiter and forced flops, and at the top the two arming flops (xarmp and xarmn), which hold each detector flop in reset until its own ring's first falling edge. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows. EN reaches the arming flops' D and RESET_B on a track across the axis in the top row.
+vco_decide is five abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the arming clock inverters (xarmclkp and xarmclkn) and the dead-zone inverters with the detector clock gates, grant buffers and mutex gates, then the two detector flops with xdone and xdec between them, then the capture delay with xenb and xrun, then the arbiter and forced flops, and at the top the two arming flops (xarmp and xarmn), which hold each detector flop in reset until its own ring's first falling edge. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows. EN reaches the arming flops' D and RESET_B on a track across the axis in the top row.
 
-Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. The PT lead is 0.97 um shorter than the NT lead because xloop's A pin is larger than its B pin. Each arming flop is clocked by its own ring's complement, which enters at the other half's detector D, so PTB and NTB rise on Metal2 at the outer ends and cross at the axis in the top row in the same way, with PTB stepping over NTB. Open Metal3 on wn (5.4 um) and on qn (2.0 um) stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
+Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. The PT lead is 0.97 um shorter than the NT lead because xloop's A pin is larger than its B pin. Each arming flop is clocked by an inverter of its own ring's tap, placed in the bottom row beside the first dead-zone inverter, so PT and NT see only a short stub to it. The inverter's output carries the long wire, up on Metal2 near the outer edge to the arming flop's CLK in the top row. PTB and NTB enter at the outer edges straight into the detector D pins and load nothing else. Open Metal3 on wn (7.3 um) and on qn (2.0 um) stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
 
 ![vco_decide layout](doc/vco_decide_layout.png)
 
@@ -135,26 +135,36 @@ Where a shared cell or the schematic treats the twins differently, the wiring is
 |---|---|
 | area | 729 um2, 37.2 x 19.6 um |
 | DRC (kit KLayout deck, one thread) | no violation |
-| LVS (Magic and Netgen) | 276 devices and 13 ports match |
-| extracted wiring, capacitance only | 175.5 fF in all |
+| LVS (Magic and Netgen) | 280 devices and 13 ports match |
+| extracted wiring, capacitance only | 174.5 fF in all |
 
 | Twin nets | P (fF) | N (fF) |
 |---|---|---|
-| PT / NT | 3.038 | 3.039 |
-| PTB / NTB | 5.666 | 5.697 |
-| pz1 / nz1 | 1.055 | 1.056 |
-| pz2 / nz2 | 1.063 | 1.065 |
+| PT / NT | 3.550 | 3.553 |
+| PTB / NTB | 0.732 | 0.732 |
+| armclkp / armclkn | 3.890 | 3.906 |
+| armp / armn | 5.254 | 5.245 |
+| pz1 / nz1 | 1.065 | 1.066 |
+| pz2 / nz2 | 1.065 | 1.066 |
 | pz3 / nz3 | 1.096 | 1.096 |
-| pclk / nclk | 2.309 | 2.308 |
+| pclk / nclk | 2.312 | 2.311 |
 | qp / qn | 3.403 | 3.396 |
 | qpb / qnb | 0.623 | 0.621 |
 | gp / gn | 4.246 | 4.255 |
-| wp / wn | 3.882 | 3.885 |
-| armp / armn | 5.042 | 5.034 |
+| wp / wn | 3.757 | 3.759 |
 
-The area, DRC, LVS and wiring figures come from `signoff run signoff/vco_comparator.toml --only drc,lvs,pex -j 2` on this drawing. Each twin figure is the sum of every capacitance on the net in the vco_decide netlist extracted by that run, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins. PTB / NTB is the widest pair, at 0.54 %.
+The area, DRC, LVS and wiring figures come from `signoff run signoff/vco_comparator.toml --only drc,lvs,pex -j 2` on this drawing. Each twin figure is the sum of every capacitance on the net in the vco_decide netlist extracted by that run, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins. armclkp / armclkn is the widest pair, at 0.42 %.
 
-Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. On this drawing, `signoff sim signoff/vco_comparator.toml comparator --corner typ` met both rows, with the longest decision (forced) at 36.0 ns, the others between 5.0 and 7.4 ns, and no error. The bench has not been run at the other corners on this drawing, and neither has the whole `signoff run`. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision. On a patched copy of this tree, `signoff extract signoff/vco_comparator.toml vco_decide` matched and the comparator bench at typ reported 26 errors in 27 decisions.
+Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. On this drawing, `signoff sim signoff/vco_comparator.toml comparator --corner typ` met both rows with no error. The longest decision (forced) took 36.0 ns, the large inputs 5.0 ns, +-0.78 mV 7.4 ns and +-0.39 mV 7.7 ns, so both small inputs were still decided at the first armed edge and not by the loops. The bench has not been run at the other corners on this drawing, and neither has the whole `signoff run`. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision. On a patched copy of this tree, `signoff extract signoff/vco_comparator.toml vco_decide` matched and the comparator bench at typ reported 26 errors in 27 decisions.
+
+The dead zone is found again on this drawing but is narrower than on the schematic:
+
+| Run (model bench, typ) | Sample 1 (ns) | Sample 2 (ns) |
+|---|---|---|
+| `signoff sim signoff/echelon_eye.toml model --corner typ --samples 2` | 0.04 (P 0.05, N 0.03) | 0.03 (P 0.03, N 0.03) |
+| the same with `--schematic` | 0.08 (P 0.09, N 0.07) | 0.08 (P 0.07, N 0.09) |
+
+ring_offset was 0.27 and 0.42 mV on the drawing. The wiring does not set the difference (doc/failures.rst, decision logic drawing).
 
 ## Pins
 
