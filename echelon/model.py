@@ -73,6 +73,7 @@ ARM_AT_NS = 2.0
 EDGE_AT_NS = 5.0
 LEAD_STEP_NS = 0.02
 LEAD_STEPS = 15
+METASTABLE_BAND_NS = 0.06
 
 
 class ModelError(Exception):
@@ -269,15 +270,25 @@ def dead_zone(run, folder):
 
 
 def dead_zone_threshold(fired, sign):
-    """Midpoint between the largest lead of one sign that did not fire and the smallest that did."""
+    """Midpoint between the largest lead of one sign that did not fire and the smallest that did.
+
+    Near the edge the detector flop samples inside its own setup window and
+    can resolve either way, so a few leads of mixed decisions are taken as
+    that metastable band, and the midpoint is taken across it. A wider band
+    is a detector that does not follow the lead.
+    """
     leads = sorted(abs(lead) for lead in fired if lead * sign > 0)
     states = [fired[sign * lead] for lead in leads]
-    if states != sorted(states):
-        raise ModelError(f"the detector fires at some leads and not at larger ones: {list(zip(leads, states))}")
     if not any(states) or all(states):
         raise ModelError(f"no dead-zone edge between {leads[0]:.3f} and {leads[-1]:.3f} ns")
-    first = states.index(True)
-    return (leads[first - 1] + leads[first]) / 2
+    first_fired = leads[states.index(True)]
+    last_quiet = max(lead for lead, state in zip(leads, states) if not state)
+    if last_quiet - first_fired > METASTABLE_BAND_NS * (1 + 1e-9):
+        raise ModelError(f"the detector fires at some leads and not at larger ones: {list(zip(leads, states))}")
+    if last_quiet > first_fired:
+        print(f"dead zone of ring {'P' if sign > 0 else 'N'}: mixed decisions from {first_fired:.3f} "
+              f"to {last_quiet:.3f} ns, taken as the flop's metastable band")
+    return (first_fired + last_quiet) / 2
 
 
 def stage_delays(waves, nodes, level, after_ns):

@@ -245,7 +245,17 @@ def test_dead_zone_threshold_each_side():
     assert model.dead_zone_threshold(fired, 1) == pytest.approx(0.05)
     assert model.dead_zone_threshold(fired, -1) == pytest.approx(0.03)
     with pytest.raises(model.ModelError, match="not at larger ones"):
-        model.dead_zone_threshold(fired | {0.08: False}, 1)
+        model.dead_zone_threshold(fired | {0.08: True, 0.10: True, 0.12: True, 0.14: False}, 1)
+    with pytest.raises(model.ModelError, match="not at larger ones"):
+        model.dead_zone_threshold(fired | {-0.10: True, -0.12: False}, -1)
+
+
+def test_dead_zone_threshold_across_a_metastable_band():
+    # ring P fires at 0.06 ns, not at 0.08 and again from 0.10; ring N the other way round
+    fired = {0.04: False, 0.06: True, 0.08: False, 0.10: True, 0.12: True,
+             -0.04: False, -0.06: False, -0.08: True, -0.10: False, -0.12: True}
+    assert model.dead_zone_threshold(fired, 1) == pytest.approx(0.07)
+    assert model.dead_zone_threshold(fired, -1) == pytest.approx(0.09)
     with pytest.raises(model.ModelError, match="no dead-zone edge"):
         model.dead_zone_threshold({0.02: True, 0.04: True}, 1)
 
