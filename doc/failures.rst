@@ -480,8 +480,20 @@ Dead zone narrower as extracted
    pre_layout=0, which takes out the gate overlap that the models otherwise
    estimate, so the kit cells' flops and the dead-zone inverters switch
    faster than on the schematic. The comparator bench at typ then decides
-   +-0.39 mV at the first armed edge (7.7 ns). The dead zone is still open
-   on the drawing.
+   +-0.39 mV at the first armed edge (7.7 ns). The model takes the extracted
+   dead zone, and no row is set on it. A wider dead zone (more delay before
+   each detector clock) is left for a later drawing.
+
+Dead-zone search stopped on a metastable flop
+   On the drawn vco_decide the model bench stopped at slow_cold on samples
+   1 and 7 with 'the detector fires at some leads and not at larger ones':
+   sample 1 fired at 0.08 ns, not at 0.10 and again from 0.12. A rerun of
+   that deck with the flop nodes saved showed the P detector flop sampling
+   NTB about 0.1 ns after it fell and resolving 0.6 to 0.9 ns after its
+   clock, inside its own setup window. The search now takes a band of mixed
+   decisions no wider than 0.06 ns as that metastable band and the dead
+   zone as the midpoint across it (0.09 ns on sample 1); a wider band still
+   stops the bench.
 
 CI time
 -------
