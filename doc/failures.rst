@@ -527,3 +527,17 @@ Dead-zone search in two passes moved the model
    resolved slowly and flipped, which moved dead_zone_ns from 0.23 to 0.24,
    mean_loops from 7.779 to 8.073 and dnl_lsb from 0.375 to 0.500. The
    search keeps its 30 trials in order.
+
+Offset decks ran past their read
+   Every front-end deck of the offset and static benches ran its cycle to
+   300 ns, while the decision is read at 295 ns. EN falls at 295.75 ns, and
+   the detector and rings resetting there took about 100 of some 1,100
+   timepoints of a deck. The after-trim bisection also started from
+   +-1.6 mV, one step more than a flip inside +-0.8 mV needs. A deck now
+   ends 0.5 ns after its last read, and the bisection starts from +-0.8 mV
+   and widens to +-1.6 and +-8 mV, so every bracket lands on the same
+   0.1 mV grid as before. On typ and fast_hot samples 1 to 3 (`signoff sim`,
+   extracted core) the trim codes and after-trim brackets were the same as
+   in the CI run at 058f49a, with 12 decks a sample in place of 13, and one
+   search deck took 19.9 s alone on a core against 22.0 s. The whole run
+   still misses its time.
