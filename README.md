@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s SAR ADC hard macro on IHP SG13G2, the diagnostics converter of an optical-transceiver chip. It digitises received optical power, laser bias current and die temperature from a 1.2 V supply (1.08 V to 1.32 V) over -40 C to 85 C, with a 1.6 Vpp differential full scale. The clock (16 MHz) and the references (1.0 V and 0.2 V) come from outside the macro.
 
-The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. Each detector flop is held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, fourteen stage delays after RUN, and it sees nearly the offset of the loops. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
+The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. Each detector flop is held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, fourteen stage delays after RUN, and it sees nearly the offset of the loops. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator (vco_core with the input pair, bias and both rings, and vco_decide with the decision logic) is drawn; every other block is a schematic.
 
 ## Block diagram
 
@@ -226,11 +226,11 @@ echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog 
 | sampler (sampler_model) | first-order tracking, dV/dt = (VIN - V) / tau(VIN), with tau from a table of 17 input levels a side; held when TOPRST falls |
 | arrays (cdac_model) | bit k is 2^k units plus one dummy unit, each unit drawn once per sample as C_k / 2^k x (1 + sigma x N(0,1)); the top plate moves by the charge of the bottom plates' steps over the whole top-plate capacitance, the array plus the rest (c_top) |
 | trim | shift (TRIM - 31.5) x s, plus s/2 with TRIM_SEARCH high |
-| comparator (vco_comparator_model) | first edge: lead_1 = g_1 (v + v_os1 + n_1); every later loop: lead_k = lead_k-1 + g (v + v_os + n_k); the detector fires when the lead passes the dead zone, and at NMAX the loop counter forces the sign of the last lead; LOOP edges follow the loop period, DONE follows the decision delay |
+| comparator (vco_comparator_model) | armed edge (the second): lead_2 = g_1 (v + v_os1 + n_1); every later loop: lead_k = lead_k-1 + g (v + v_os + n_k); the first edge only closes a loop; the detector fires when the lead passes the dead zone, and at NMAX the loop counter forces the sign of the last lead; LOOP edges follow the loop period, DONE follows the decision delay |
 
 The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
 
-The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core and vco_decide: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by an arming pulse and then edge pairs, the armed-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
 The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
 
