@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s successive-approximation ADC hard macro on IHP SG13G2. It is the diagnostics converter of an optical-transceiver chip and digitises received optical power, laser bias current and die temperature. The input is fully differential with a 1.6 Vpp full scale, the macro runs from one 1.2 V supply, and the clock and references come from outside.
 
-The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents, mirrored, starve both edges of every stage of two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector is armed by each ring's first falling edge and fires once the lead at a later edge exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
+The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents, mirrored, starve both edges of every stage of two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
 
 ## Block diagram
 
