@@ -394,17 +394,34 @@ First ring edge after four stage delays
    against the loops' offset, the first edge lies 0.05 to 2.62 mV away, the
    second 0.00 to 0.75 mV and the third 0.00 to 0.43 mV. With the first
    stage held high by its NAND with RUN, a node that waits low rises first
-   after two or four stage delays, so a later first edge needs memory. Each detector flop is now held in
-   reset by a kit flop of its own ring (sg13g2_dfrbp_1, clocked by the
-   complement tap, reset by EN), which lets it go at the ring's first
-   falling tap edge, so the first edge that can decide is the second rising
-   one, fourteen stage delays from RUN. A ring stopped by a large input
-   never arms its own flop, and the other ring decides on its second edge
-   (bench comparator, schematic vco_decide, extracted core: 0 errors at
-   typ, slow_cold and fast_hot, the large inputs decided 5.1 ns after EN at
-   typ instead of 1.9 ns). The model bench on typ samples 1 and 2 gave
-   ring_offset 0.26 and 0.41 mV. The 68 transistors of the two flops make
-   every run with the comparator longer.
+   after two or four stage delays, so a later first edge needs memory.
+
+Armed detector decided mid-size trials with the wrong sign
+   Each detector flop was held in reset by a kit flop of its own ring
+   (sg13g2_dfrbp_1, clocked by an inverter of the ring's tap, reset by EN),
+   which let it go at the ring's first falling tap edge, so the first edge
+   that could decide was the second rising one, fourteen stage delays from
+   RUN. On the comparator bench (extracted vco_core and vco_decide) every
+   decision was right at the three corners, the large inputs taking 5.0 ns
+   at typ instead of 2.1 ns. In the CI run at f83ee0f the model bench gave
+   ring_offset 0.0006 to 0.76 mV over the 24 samples, every one within
+   1 mV, and offset_after_trim stayed within 0.9 mV, but the same run
+   failed conversion_typical (22 LSB), static_after_trim (16
+   to 28 LSB) and model_agreement: at typ the level of code 300 converted
+   to 322 and that of 575 to 554, each from one wrong trial with some 20 to
+   30 mV at the comparator. At the second edge the lead is then about 3 ns,
+   more than half a loop. The leading ring's detector reads the other
+   ring's tap while that ring is still high from its first edge and stays
+   quiet, and the lagging ring's detector then reads the leading tap low
+   between two of its edges and fires for the wrong ring. The comparator
+   bench has no input between 0.78 mV and 100 mV, where this happens. The
+   noise bench also stopped at slow_cold ('plus_pt_10 out of interval'),
+   because the narrower dead zone of the drawn vco_decide let its 0.05 mV
+   test input decide before edge NMAX + 2. The tree went back to the
+   unarmed schematic of vco_decide, and the armed detector and the drawing
+   below are kept on the branch armed-drawn. Open: an armed detector that
+   cannot wrap, for example one in which a ring that has not yet armed
+   counts as late, and a comparator bench with inputs of a few tens of mV.
 
 Benches that read the core's netlist
    On the drawn second core the model bench stopped with 'no starve
@@ -420,24 +437,29 @@ Benches that read the core's netlist
 Decision logic drawing
 ----------------------
 
+The entries below were met while vco_decide was drawn by a KLayout script
+(layout/vco_decide.py on the branch armed-drawn). The tree at present keeps
+vco_decide as a schematic.
+
 Supplies on no port
    The first LVS of vco_decide put every NMOS body on an untied substrate
    net, the PMOS bodies on two well nets, and left the VDD and VSS ports
    empty. The Metal1 extensions from the rows to the supply straps started
-   10 nm outside the row edge and never touched the kit's rails. They now
-   overlap the rails by 0.1 um.
+   10 nm outside the row edge and never touched the kit's rails. They were
+   made to overlap the rails by 0.1 um.
 
 Vias off grid
    DRC found Via1, Via2, Metal2 and Metal3 off the 5 nm grid, with width
    and enclosure errors at the same places. The via centres had been taken
-   from the LEF pin centres, which lie on a 2.5 nm grid. Every via spot is
-   now chosen on the 5 nm grid.
+   from the LEF pin centres, which lie on a 2.5 nm grid. Every via spot was
+   then chosen on the 5 nm grid.
 
 DONE open at xdone
    After DONE's lower track moved up into the detector row, LVS found the
    output of xdone on a net of its own, because the Metal2 started at the
-   new track and no longer covered the via on the pin below. The Metal2 now
-   runs from the pin's via to the upper track, with a Via2 on the lower one.
+   new track and no longer covered the via on the pin below. The Metal2 was
+   made to run from the pin's via to the upper track, with a Via2 on the
+   lower one.
 
 Twin nets apart
    As first drawn, gp and gn were 15 % apart in extracted capacitance, PT
@@ -450,22 +472,22 @@ Twin nets apart
    stepping net, so gp steps. xloop's A pin (PT) is larger than its B pin
    (NT), so the PT port lead is 0.97 um shorter. xarb's D loads only wp and
    xdec's B1 only qp, so wn and qn carry open Metal3 of 7.6 and 2.0 um,
-   sized from the extraction. Every twin pair is now within 0.5 %.
+   sized from the extraction. Every twin pair was then within 0.5 %.
 
 Fault that the drawing hid
    Once vco_decide was simulated from its extraction, the swapped-flop
    fault, which changed only the schematic, would fail LVS and never reach
-   a bench. The patch now makes the same change in the layout script, and
-   its build makes the GDS as well.
+   a bench. On the branch the patch makes the same change in the layout
+   script, and its build makes the GDS as well.
 
 Arming clock on the detector data
    The first drawing of the arming flops clocked each from its own ring's
    complement, which it took from the other half's detector D and routed
    across the axis. That put 5.7 fF on PTB and NTB in place of 0.7 fF, and
    the model bench found no dead-zone edge between 0.020 and 0.300 ns. Each
-   arming flop is now clocked by an inverter of its own ring's tap
+   arming flop was then clocked by an inverter of its own ring's tap
    (xarmclkp, xarmclkn) in the bottom row, whose output carries the long
-   wire to the top row, and PTB and NTB again go only to the detector D
+   wire to the top row, and PTB and NTB again went only to the detector D
    pins (0.732 fF each as extracted).
 
 Dead zone narrower as extracted
@@ -482,7 +504,7 @@ Dead zone narrower as extracted
    faster than on the schematic. The comparator bench at typ then decides
    +-0.39 mV at the first armed edge (7.7 ns). The model takes the extracted
    dead zone, and no row is set on it. A wider dead zone (more delay before
-   each detector clock) is left for a later drawing.
+   each detector clock) is left for the next drawing.
 
 Dead-zone search stopped on a metastable flop
    On the drawn vco_decide the model bench stopped at slow_cold on samples
@@ -490,10 +512,10 @@ Dead-zone search stopped on a metastable flop
    sample 1 fired at 0.08 ns, not at 0.10 and again from 0.12. A rerun of
    that deck with the flop nodes saved showed the P detector flop sampling
    NTB about 0.1 ns after it fell and resolving 0.6 to 0.9 ns after its
-   clock, inside its own setup window. The search now takes a band of mixed
-   decisions no wider than 0.06 ns as that metastable band and the dead
-   zone as the midpoint across it (0.09 ns on sample 1); a wider band still
-   stops the bench.
+   clock, inside its own setup window. On the branch the search takes a
+   band of mixed decisions no wider than 0.06 ns as that metastable band
+   and the dead zone as the midpoint across it (0.09 ns on sample 1); a
+   wider band still stops the bench.
 
 CI time
 -------
