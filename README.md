@@ -18,7 +18,7 @@ The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC t
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit 058f49a, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 64 minutes on 8 cores. The commits after it change only documents and the reasons of two pending rows. That commit is the first with the second comparator core (schematic and drawing), so every comparator figure differs from the earlier runs. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The figures below were read from one `.ci/run` in a clean clone at commit 058f49a, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 64 minutes on 8 cores. That commit is the first with the second comparator core (schematic and drawing), so every comparator figure differs from the earlier runs. A second `.ci/run` in a clean clone at commit 134aa9d, whose circuits are those of 058f49a and whose offset bench runs shorter decks (see CI time), ended `SIGNOFF OPEN` for both configurations (exit 0) after 51 minutes and printed the same value for every one of the 239 figures of the specification rows. The commits after it change only documents and the reasons of pending rows. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
@@ -87,24 +87,26 @@ The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.7
 
 ### CI time
 
-The benches of the run above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up), against the run at eab9670 on the first core:
+The benches of the two runs above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up):
 
-| Bench | Runs | eab9670 (min) | 058f49a (min) | Change |
+| Bench | Runs at 134aa9d | 058f49a (min) | 134aa9d (min) | Change |
 |---|---|---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of seven (468 decks) | 168 | 178 | the second core |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 121 | 130 | the second core |
-| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 47 | 48 | 7 votes a trim step in place of 261 |
-| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 38 (19 wall) | 43 (22 wall) | the second core |
-| power | 1, 2.6 us with the synthesised logic on transistors | 23 | 28 | at most 1 ns a step (doc/failures.rst) |
-| threshold | 3 corners, the forced-threshold bisection and the free rings | not in the run | 14 | new rows |
-| comparator | 3 corners, 3.4 us each | 12 | 8 | none |
-| noise | 3 corners | 9 | 9 | 0.05 mV test input |
-| flow, logic | 1 each | 2 | 1.5 | none |
+| offset | 36 samples, each a search of six or seven decks and a bisection of six (432 decks) | 178 | 129 | each deck ends 0.5 ns after its read, the bisection starts from +-0.8 mV |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 130 | 106 | the search decks end after their read |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 48 | 40 | none |
+| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 43 (22 wall) | 36 (18 wall) | none |
+| power | 1, 2.6 us with the synthesised logic on transistors | 28 | 25 | none |
+| threshold | 3 corners, the forced-threshold bisection and the free rings | 14 | 13 | none |
+| comparator | 3 corners, 3.4 us each | 8 | 6 | none |
+| noise | 3 corners | 9 | 8 | none |
+| flow, logic | 1 each | 1.5 | 1.2 | none |
 | cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 | none |
-| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 7.9 (wall) | 5.7 (wall) | none |
-| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | 9 (wall) | about 10 (wall), of which the comparator 9 on one core | drawn second core |
+| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 5.7 (wall) | 4.5 (wall) | none |
+| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | about 10 (wall) | about 6 (wall) | none |
 
-The whole run took 64 minutes on 8 cores and used 462 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`). On a machine with 2 cores the same work would take about 231 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, about 45 minutes a corner.
+The benches that did not change also took less time at 134aa9d, by 10 to 20 %, so part of every difference is the load of the machine beside the run, which was not the same. The offset bench's own saving was measured apart: one search deck took 19.9 s alone on a core against 22.0 s before, and a sample takes 12 decks in place of 13.
+
+The whole run at 134aa9d took 51 minutes on 8 cores and used 365 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`), against 64 minutes and 462 CPU-minutes at 058f49a. On a machine with 2 cores the same work would take about 183 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, 33 to 34 minutes a corner at 134aa9d.
 
 An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
