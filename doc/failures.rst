@@ -561,5 +561,8 @@ Offset decks ran past their read
    0.1 mV grid as before. On typ and fast_hot samples 1 to 3 (`signoff sim`,
    extracted core) the trim codes and after-trim brackets were the same as
    in the CI run at 058f49a, with 12 decks a sample in place of 13, and one
-   search deck took 19.9 s alone on a core against 22.0 s. The whole run
-   still misses its time.
+   search deck took 19.9 s alone on a core against 22.0 s. The clean-clone
+   CI run at 134aa9d printed the same 239 figures as the run at 058f49a,
+   with the offset bench at 129 CPU-minutes against 178 and the whole run
+   at 51 minutes and 365 CPU-minutes against 64 and 462, part of which is
+   the machine's load. It still misses 30 minutes and 200 CPU-minutes.

@@ -104,7 +104,7 @@ The benches of the two runs above, with the time each took on one core while the
 | planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 5.7 (wall) | 4.5 (wall) | none |
 | vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | about 10 (wall) | about 6 (wall) | none |
 
-The benches that did not change also took less time at 134aa9d, by 10 to 20 %, so part of every difference is the load of the machine beside the run, which was not the same. The offset bench's own saving was measured apart: one search deck took 19.9 s alone on a core against 22.0 s before, and a sample takes 12 decks in place of 13.
+The benches that did not change also took less time at 134aa9d, by 7 to 25 %, so part of every difference is the load of the machine beside the run, which was not the same. The offset bench's own saving was measured apart: one search deck took 19.9 s alone on a core against 22.0 s before, and a sample takes 12 decks in place of 13.
 
 The whole run at 134aa9d took 51 minutes on 8 cores and used 365 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`), against 64 minutes and 462 CPU-minutes at 058f49a. On a machine with 2 cores the same work would take about 183 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, 33 to 34 minutes a corner at 134aa9d.
 

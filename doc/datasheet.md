@@ -78,7 +78,7 @@ The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The 
 
 ## Performance
 
-The figures below come from one CI run in a clean clone at commit 058f49a on 25 December 2026, unless the Run column names another. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below come from one CI run in a clean clone at commit 058f49a on 25 December 2026, unless the Run column names another. A second CI run at commit 134aa9d, with the same circuits and a shorter offset bench, printed the same value for every figure of the specification rows. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
