@@ -406,14 +406,15 @@ Armed detector decided mid-size trials with the wrong sign
    at typ instead of 2.1 ns. In the CI run at f83ee0f the model bench gave
    ring_offset 0.0006 to 0.76 mV over the 24 samples, every one within
    1 mV, and offset_after_trim stayed within 0.9 mV, but the same run
-   failed conversion_typical (22 LSB), static_after_trim (16
-   to 28 LSB) and model_agreement: at typ the level of code 300 converted
-   to 322 and that of 575 to 554, each from one wrong trial with some 20 to
-   30 mV at the comparator. At the second edge the lead is then about 3 ns,
-   more than half a loop. The leading ring's detector reads the other
-   ring's tap while that ring is still high from its first edge and stays
-   quiet, and the lagging ring's detector then reads the leading tap low
-   between two of its edges and fires for the wrong ring. The comparator
+   failed conversion_typical (22 LSB), static_after_trim (16 to 28 LSB)
+   and model_agreement: at typ the level of code 300 converted to 322 and
+   that of 575 to 554, each from one wrong trial with some 20 to 30 mV at
+   the comparator. The likely cause, from the measured gains and not yet
+   traced by a rerun of such a trial: at the second edge the lead is then
+   about 3 ns, more than half a loop, so the leading ring's detector reads
+   the other ring's tap while that ring is still high from its first edge
+   and stays quiet, and the lagging ring's detector then reads the leading
+   tap low between two of its edges and fires for the wrong ring. The comparator
    bench has no input between 0.78 mV and 100 mV, where this happens. The
    noise bench also stopped at slow_cold ('plus_pt_10 out of interval'),
    because the narrower dead zone of the drawn vco_decide let its 0.05 mV
