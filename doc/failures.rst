@@ -409,8 +409,13 @@ Armed detector decided mid-size trials with the wrong sign
    failed conversion_typical (22 LSB), static_after_trim (16 to 28 LSB)
    and model_agreement: at typ the level of code 300 converted to 322 and
    that of 575 to 554, each from one wrong trial with some 20 to 30 mV at
-   the comparator. The likely cause, from the measured gains and not yet
-   traced by a rerun of such a trial: at the second edge the lead is then
+   the comparator. On the comparator alone (the model bench's comparator
+   rig, nominal models at typ, one run an input, outside CI) the armed
+   detector decided +25 and -25 mV with the wrong sign after two loops
+   (9.6 ns), and +-5, +-15 and +-40 mV right, while the unarmed detector of
+   this tree decided all eight right at the first edge (2.5 to 2.9 ns). The
+   likely cause, from the measured gains and not traced node by node: at
+   the second edge the lead is then
    about 3 ns, more than half a loop, so the leading ring's detector reads
    the other ring's tap while that ring is still high from its first edge
    and stays quiet, and the lagging ring's detector then reads the leading

@@ -68,7 +68,7 @@ The plot shows the lead of ring P at each loop from that run, 0.1 mV above and b
 
 The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. The offset drifts little between 27 C and the corners, because the loops now carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
 
-The ring_offset row stays open. The first rising tap edge follows four stage delays and two inverters from RUN, and over that half loop the rings' start-up sets much of the delay, so the first edge sees another offset than the loops (doc/failures.rst, comparator core). A trial near its threshold runs past the first edge and is decided by the loops, so the row's miss does not reach offset_after_trim, but a first edge can still decide a trial whose input lies between the two offsets. Each stage edge carries its own starve device's mismatch, and the second rising tap edge, which averages fourteen stage edges, lies within 0.75 mV of the loops on every sample of that run. A detector held off until that edge met the row in a later CI run but decided trials of some tens of mV with the wrong sign in the converter, most likely because the lead at the second edge can exceed half a loop (not yet traced by a rerun), so the tree keeps the unarmed detector (doc/failures.rst, comparator core).
+The ring_offset row stays open. The first rising tap edge follows four stage delays and two inverters from RUN, and over that half loop the rings' start-up sets much of the delay, so the first edge sees another offset than the loops (doc/failures.rst, comparator core). A trial near its threshold runs past the first edge and is decided by the loops, so the row's miss does not reach offset_after_trim, but a first edge can still decide a trial whose input lies between the two offsets. Each stage edge carries its own starve device's mismatch, and the second rising tap edge, which averages fourteen stage edges, lies within 0.75 mV of the loops on every sample of that run. A detector held off until that edge met the row in a later CI run but decided trials of some tens of mV with the wrong sign in the converter, and on the comparator alone decided +-25 mV wrong, while +-5, +-15 and +-40 mV were right, most likely because the lead at the second edge can then exceed half a loop, so the tree keeps the unarmed detector, which decided all of them right (doc/failures.rst, comparator core).
 
 The noise estimate adds the input pair's noise over the bandwidth of one loop (or NMAX loops) to each ring's timing jitter per loop, referred to the input through the measured lead. Both figures meet their budget at every corner with a margin of at least 2.5.
 
