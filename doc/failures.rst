@@ -398,36 +398,38 @@ First ring edge after four stage delays
 
 Armed detector decided mid-size trials with the wrong sign
    Each detector flop was held in reset by a kit flop of its own ring
-   (sg13g2_dfrbp_1, clocked by an inverter of the ring's tap, reset by EN),
-   which let it go at the ring's first falling tap edge, so the first edge
-   that could decide was the second rising one, fourteen stage delays from
-   RUN. On the comparator bench (extracted vco_core and vco_decide) every
-   decision was right at the three corners, the large inputs taking 5.0 ns
-   at typ instead of 2.1 ns. In the CI run at f83ee0f the model bench gave
-   ring_offset 0.0006 to 0.76 mV over the 24 samples, every one within
-   1 mV, and offset_after_trim stayed within 0.9 mV, but the same run
-   failed conversion_typical (22 LSB), static_after_trim (16 to 28 LSB)
-   and model_agreement: at typ the level of code 300 converted to 322 and
-   that of 575 to 554, each from one wrong trial with some 20 to 30 mV at
-   the comparator. On the comparator alone (the model bench's comparator
-   rig, nominal models at typ, one run an input, outside CI) the armed
-   detector decided +25 and -25 mV with the wrong sign after two loops
-   (9.6 ns), and +-5, +-15 and +-40 mV right, while the unarmed detector of
-   this tree decided all eight right at the first edge (2.5 to 2.9 ns). The
-   likely cause, from the measured gains and not traced node by node: at
-   the second edge the lead is then
-   about 3 ns, more than half a loop, so the leading ring's detector reads
-   the other ring's tap while that ring is still high from its first edge
-   and stays quiet, and the lagging ring's detector then reads the leading
-   tap low between two of its edges and fires for the wrong ring. The comparator
-   bench has no input between 0.78 mV and 100 mV, where this happens. The
-   noise bench also stopped at slow_cold ('plus_pt_10 out of interval'),
-   because the narrower dead zone of the drawn vco_decide let its 0.05 mV
-   test input decide before edge NMAX + 2. The tree went back to the
-   unarmed schematic of vco_decide, and the armed detector and the drawing
-   below are kept on the branch armed-drawn. Open: an armed detector that
+   (sg13g2_dfrbp_1, clocked by an inverter of the ring's tap, reset by
+   EN), which let it go at the ring's first falling tap edge, so the
+   first edge that could decide was the second rising one, fourteen
+   stage delays from RUN. On the comparator bench (extracted vco_core
+   and vco_decide) every decision was right at the three corners, the
+   large inputs taking 5.0 ns at typ instead of 2.1 ns. In the CI run at
+   f83ee0f the model bench gave ring_offset 0.0006 to 0.76 mV over the
+   24 samples, every one within 1 mV, and offset_after_trim stayed
+   within 0.9 mV, but the same run failed conversion_typical (22 LSB),
+   static_after_trim (16 to 28 LSB) and model_agreement: at typ the
+   level of code 300 converted to 322 and that of 575 to 554, each from
+   one wrong trial with some 20 to 30 mV at the comparator. On the
+   comparator alone (the model bench's comparator rig, nominal models at
+   typ, one run an input, outside CI) the armed detector decided +25 and
+   -25 mV with the wrong sign after two loops (9.6 ns), and +-5, +-15
+   and +-40 mV right, while the unarmed detector of this tree decided
+   all eight right at the first edge (2.5 to 2.9 ns). The likely cause,
+   from the measured gains and not traced node by node: at the second
+   edge the lead is then about 3 ns, more than half a loop, so the
+   leading ring's detector reads the other ring's tap while that ring is
+   still high from its first edge and stays quiet, and the lagging
+   ring's detector then reads the leading tap low between two of its
+   edges and fires for the wrong ring. The comparator bench has no input
+   between 0.78 mV and 100 mV, where this happens. The noise bench also
+   stopped at slow_cold ('plus_pt_10 out of interval'), because the
+   narrower dead zone of the drawn vco_decide let its 0.05 mV test input
+   decide before edge NMAX + 2. The tree went back to the unarmed
+   schematic of vco_decide, and the armed detector and the drawing below
+   are kept on the branch armed-drawn. Open: an armed detector that
    cannot wrap, for example one in which a ring that has not yet armed
-   counts as late, and a comparator bench with inputs of a few tens of mV.
+   counts as late, and a comparator bench with inputs of a few tens of
+   mV.
 
 Benches that read the core's netlist
    On the drawn second core the model bench stopped with 'no starve
