@@ -422,8 +422,8 @@ Armed detector decided mid-size trials with the wrong sign
    ring's detector then reads the leading tap low between two of its
    edges and fires for the wrong ring. The comparator bench has no input
    between 0.78 mV and 100 mV, where this happens. The noise bench also
-   stopped at slow_cold ('plus_pt_10 out of interval'), because the
-   narrower dead zone of the drawn vco_decide let its 0.05 mV test input
+   stopped at slow_cold ('plus_pt_10 out of interval'), most likely
+   because the narrower dead zone of the drawn vco_decide let its 0.05 mV test input
    decide before edge NMAX + 2. The tree went back to the unarmed
    schematic of vco_decide, and the armed detector and the drawing below
    are kept on the branch armed-drawn. Open: an armed detector that
