@@ -92,7 +92,7 @@ The benches of the two runs above, with the time each took on one core while the
 | Bench | Runs at 134aa9d | 058f49a (min) | 134aa9d (min) | Change |
 |---|---|---|---|---|
 | offset | 36 samples, each a search of six or seven decks and a bisection of six (432 decks) | 178 | 129 | each deck ends 0.5 ns after its read, the bisection starts from +-0.8 mV |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 130 | 106 | the search decks end after their read |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 130 | 106 | the search decks end after their read; most of the drop is the machine's load |
 | model | 24 runs (8 samples a corner), each a characterisation and three model runs | 48 | 40 | none |
 | convert | 1, two 8.4 us transients of four levels side by side, each from reset | 43 (22 wall) | 36 (18 wall) | none |
 | power | 1, 2.6 us with the synthesised logic on transistors | 28 | 25 | none |
