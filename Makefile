@@ -12,7 +12,7 @@ RTL := $(wildcard rtl/*.sv)
 
 .PHONY: all netlists cosim logic setup demo test clean
 
-all: netlists cosim logic build/gds/vco_core.gds
+all: netlists cosim logic build/gds/vco_core.gds build/gds/vco_decide.gds
 
 netlists: $(NETLISTS)
 
@@ -68,7 +68,7 @@ test: all
 clean:
 	rm -rf build
 
-# comparator core layout, drawn by a KLayout script with the kit's PCells
+# comparator layouts, drawn by KLayout scripts
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 build/gds/vco_core.gds: layout/vco_core.py
@@ -76,6 +76,14 @@ build/gds/vco_core.gds: layout/vco_core.py
 	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_core.py $@
 
 doc/vco_core_layout.png: build/gds/vco_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# decision logic, the kit's standard cells wired by a KLayout script
+build/gds/vco_decide.gds: layout/vco_decide.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT)/libs.tech/klayout $(KLAYOUT_PYTHON) layout/vco_decide.py $@
+
+doc/vco_decide_layout.png: build/gds/vco_decide.gds layout/plot.py
 	$(KLAYOUT_PYTHON) layout/plot.py $< $@
 
 # the model at one corner on two samples, judged against the specification's

@@ -64,11 +64,16 @@ STEADY_FROM = 4
 FREE_STOP_NS = 75.0
 DECIDE_MV = 20.0
 FORCE_AFTER_NS = 1.0
-# dead-zone trials
+# each detector flop is held in reset until its ring's first falling tap
+# edge, so the first edge that can decide is the second rising one
+ARMED_EDGE = 1
+# dead-zone trials: an arming pulse on both taps, then the edge pair
 TRIAL_NS = 12.0
+ARM_AT_NS = 2.0
 EDGE_AT_NS = 5.0
 LEAD_STEP_NS = 0.02
 LEAD_STEPS = 15
+METASTABLE_BAND_NS = 0.06
 
 
 class ModelError(Exception):
@@ -196,7 +201,7 @@ def edge_count(waves, level):
 
 
 def free_rings(waves, level):
-    """Edges, first lead, gain a loop and period of free-running rings."""
+    """Edges, lead at the armed edge, gain a loop and period of free-running rings."""
     edges = {tap: rising_edges(waves, f"v({tap})", level) for tap in ("pt", "nt", "loop", "done")}
     count = min(edges["pt"].size, edges["nt"].size)
     if count < NMAX + 1:
@@ -204,7 +209,7 @@ def free_rings(waves, level):
     lead = edges["nt"][:count] - edges["pt"][:count]
     gain = float(lead[NMAX] - lead[0]) / NMAX
     period = float(np.mean([edges[tap][NMAX] - edges[tap][0] for tap in ("pt", "nt")])) / NMAX
-    return {"first": float(lead[0]), "gain": gain, "period": period, "edges": edges}
+    return {"first": float(lead[ARMED_EDGE]), "gain": gain, "period": period, "edges": edges}
 
 
 def gate_delays(edges):
@@ -218,13 +223,18 @@ def gate_delays(edges):
 
 
 def edge_pair(leads_ns, vdd):
-    """Sources for the nodes behind the taps: one rising edge a trial, ring N later by each lead."""
+    """Sources for the nodes behind the taps: an arming pulse on both, then one rising edge
+    a trial, ring N later by each lead."""
     lines = []
     for node, late in (("pr4", False), ("nr4", True)):
         points = ["0 0"]
         for k, lead in enumerate(leads_ns):
+            # ring N arms a little later, so that the mutex never sees both taps at once
+            arm = k * TRIAL_NS + ARM_AT_NS + (0.3 if late else 0.0)
             start = k * TRIAL_NS + EDGE_AT_NS + (max(lead, 0) if late else max(-lead, 0))
-            points += [f"{start:.4f}n 0", f"{start + 0.06:.4f}n {vdd:.4g}", f"{k * TRIAL_NS + 10:.4f}n {vdd:.4g}",
+            points += [f"{arm:.4f}n 0", f"{arm + 0.06:.4f}n {vdd:.4g}", f"{arm + 1:.4f}n {vdd:.4g}",
+                       f"{arm + 1.06:.4f}n 0",
+                       f"{start:.4f}n 0", f"{start + 0.06:.4f}n {vdd:.4g}", f"{k * TRIAL_NS + 10:.4f}n {vdd:.4g}",
                        f"{k * TRIAL_NS + 10.06:.4f}n 0"]
         lines.append(f"v{node} {node} 0 pwl(" + " ".join(points) + ")")
     return lines
@@ -260,15 +270,25 @@ def dead_zone(run, folder):
 
 
 def dead_zone_threshold(fired, sign):
-    """Midpoint between the largest lead of one sign that did not fire and the smallest that did."""
+    """Midpoint between the largest lead of one sign that did not fire and the smallest that did.
+
+    Near the edge the detector flop samples inside its own setup window and
+    can resolve either way, so a few leads of mixed decisions are taken as
+    that metastable band, and the midpoint is taken across it. A wider band
+    is a detector that does not follow the lead.
+    """
     leads = sorted(abs(lead) for lead in fired if lead * sign > 0)
     states = [fired[sign * lead] for lead in leads]
-    if states != sorted(states):
-        raise ModelError(f"the detector fires at some leads and not at larger ones: {list(zip(leads, states))}")
     if not any(states) or all(states):
         raise ModelError(f"no dead-zone edge between {leads[0]:.3f} and {leads[-1]:.3f} ns")
-    first = states.index(True)
-    return (leads[first - 1] + leads[first]) / 2
+    first_fired = leads[states.index(True)]
+    last_quiet = max(lead for lead, state in zip(leads, states) if not state)
+    if last_quiet - first_fired > METASTABLE_BAND_NS * (1 + 1e-9):
+        raise ModelError(f"the detector fires at some leads and not at larger ones: {list(zip(leads, states))}")
+    if last_quiet > first_fired:
+        print(f"dead zone of ring {'P' if sign > 0 else 'N'}: mixed decisions from {first_fired:.3f} "
+              f"to {last_quiet:.3f} ns, taken as the flop's metastable band")
+    return (first_fired + last_quiet) / 2
 
 
 def stage_delays(waves, nodes, level, after_ns):
@@ -294,10 +314,11 @@ def comparator(run, folder, dead_zone_ns):
     """Offsets, leads, loop period and decision times of this sample's comparator.
 
     One deck lets the rings run free, their RUN held high past DONE, at +-2 mV,
-    which gives the lead of the first edge and the gain of every later loop,
-    each linear in the input with an offset of its own. The decision logic
-    still sees the rings, so a first edge that passes the dead zone also gives
-    the time to a first-edge decision. A third run takes FORCE soon after EN.
+    which gives the lead of the armed edge (the first one the detector sees)
+    and the gain of every loop, each linear in the input with an offset of its
+    own. The decision logic still sees the rings, so an armed edge that passes
+    the dead zone also gives the time to a first-edge decision. A third run
+    takes FORCE soon after EN.
     """
     folder = Path(folder)
     vdd = float(run["SIGNOFF_VDD"])
@@ -326,7 +347,7 @@ def comparator(run, folder, dead_zone_ns):
     delays = stage_delays(plus_waves, nodes, level, plus["edges"]["pt"][STEADY_FROM])
 
     lead, offset_mv = linear_fit(plus["gain"], minus["gain"], FREE_MV, "a loop")
-    first_lead, first_offset_mv = linear_fit(plus["first"], minus["first"], FREE_MV, "at the first edge")
+    first_lead, first_offset_mv = linear_fit(plus["first"], minus["first"], FREE_MV, "at the armed edge")
     loop_ns = (plus["period"] + minus["period"]) / 2
 
     # LOOP follows the later of the two tap edges through a gate, and at
@@ -339,11 +360,11 @@ def comparator(run, folder, dead_zone_ns):
     loop1 = [(free["edges"]["pt"][0] + free["edges"]["nt"][0]) / 2 + float(np.median(gate)) - ENABLE_NS
              for free in (plus, minus)]
 
-    # A DONE before either ring's second edge is a first-edge decision. A
+    # A DONE before either ring's edge after the armed one is a first-edge decision. A
     # lead just past the dead zone leaves the detector flop slow to resolve,
     # so only a lead of twice the dead zone or more is taken.
     decide = [free["edges"]["done"][0] - ENABLE_NS for free in (plus, minus) if free["edges"]["done"].size
-              and abs(free["first"]) > 2 * dead_zone_ns and free["edges"]["done"][0] < free["edges"]["pt"][1]]
+              and abs(free["first"]) > 2 * dead_zone_ns and free["edges"]["done"][0] < free["edges"]["pt"][ARMED_EDGE + 1]]
     if not decide:
         runs = [(f"decide_{sign}", (-first_offset_mv + step * DECIDE_MV) * 1e-3, True, None, ENABLE_NS + 30)
                 for sign, step in (("plus", 1), ("minus", -1))]
@@ -352,7 +373,7 @@ def comparator(run, folder, dead_zone_ns):
         for name, _, _, _, _ in runs:
             done = rising_edges(read_waves(folder / f"{name}.txt"), "v(done)", level)
             if done.size == 0:
-                raise ModelError(f"{name}: no decision {DECIDE_MV} mV from the first edge's balance")
+                raise ModelError(f"{name}: no decision {DECIDE_MV} mV from the armed edge's balance")
             decide.append(done[0] - ENABLE_NS)
 
     waves = read_waves(folder / "forced.txt")

@@ -91,7 +91,8 @@ def free_waves(first_lead, gain, period=3.0, count=12):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_free_rings_lead_and_gain(sign):
     found = model.free_rings(free_waves(sign * 0.5, sign * 0.02), 0.5)
-    assert found["first"] == pytest.approx(sign * 0.5, abs=1e-6)
+    # the first edge that can decide is the second rising one, a loop's gain on
+    assert found["first"] == pytest.approx(sign * 0.52, abs=1e-6)
     assert found["gain"] == pytest.approx(sign * 0.02, abs=1e-6)
     # ring N's loop is longer by the gain, and the period is the mean of both rings
     assert found["period"] == pytest.approx(3.0 + sign * 0.01, abs=1e-6)
@@ -244,7 +245,17 @@ def test_dead_zone_threshold_each_side():
     assert model.dead_zone_threshold(fired, 1) == pytest.approx(0.05)
     assert model.dead_zone_threshold(fired, -1) == pytest.approx(0.03)
     with pytest.raises(model.ModelError, match="not at larger ones"):
-        model.dead_zone_threshold(fired | {0.08: False}, 1)
+        model.dead_zone_threshold(fired | {0.08: True, 0.10: True, 0.12: True, 0.14: False}, 1)
+    with pytest.raises(model.ModelError, match="not at larger ones"):
+        model.dead_zone_threshold(fired | {-0.10: True, -0.12: False}, -1)
+
+
+def test_dead_zone_threshold_across_a_metastable_band():
+    # ring P fires at 0.06 ns, not at 0.08 and again from 0.10; ring N the other way round
+    fired = {0.04: False, 0.06: True, 0.08: False, 0.10: True, 0.12: True,
+             -0.04: False, -0.06: False, -0.08: True, -0.10: False, -0.12: True}
+    assert model.dead_zone_threshold(fired, 1) == pytest.approx(0.07)
+    assert model.dead_zone_threshold(fired, -1) == pytest.approx(0.09)
     with pytest.raises(model.ModelError, match="no dead-zone edge"):
         model.dead_zone_threshold({0.02: True, 0.04: True}, 1)
 
@@ -256,6 +267,9 @@ def test_edge_pair_lags_the_right_ring():
     # trial 0: N late by 0.1 ns; trial 1: P late by 0.2 ns
     assert "5.0000n 0" in pr4 and "5.1000n 0" in nr4
     assert "17.2000n 0" in pr4 and "17.0000n 0" in nr4
+    # both taps get an arming pulse before the edge pair, ring N's a little later
+    assert "2.0000n 0" in pr4 and "3.0000n 1.2" in pr4 and "2.3000n 0" in nr4
+    assert pr4.index("2.0000n 0") < pr4.index("5.0000n 0")
 
 
 def test_simulate_needs_levels_or_a_sine(compiled, tmp_path):

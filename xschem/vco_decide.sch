@@ -26,10 +26,6 @@ C {lab_pin.sym} -640 380 0 0 {name=l63 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} -640 420 0 0 {name=l64 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} -520 400 2 0 {name=l65 sig_type=std_logic lab=RUN}
 T {rings run while EN and not DONE} -550 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -580 600 0 0 {name=CWRUN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} -580 570 2 0 {name=l66 sig_type=std_logic lab=RUN}
-C {lab_pin.sym} -580 630 2 0 {name=l67 sig_type=std_logic lab=VSS}
-T {run line to both rings} -550 645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 0 0 0 {name=xdz1p VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 640 0 0 0 {name=l158 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 720 0 2 0 {name=l159 sig_type=std_logic lab=pz1}
@@ -49,8 +45,8 @@ C {lab_pin.sym} 740 600 2 0 {name=l166 sig_type=std_logic lab=pclk}
 T {no detector edge after DONE} 710 645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1200 0 0 {name=xdetp VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1010 -1220 0 0 {name=l167 sig_type=std_logic lab=pclk}
-C {lab_pin.sym} 1010 -1200 0 0 {name=l168 sig_type=std_logic lab=NTB}
-C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1010 -1200 0 0 {name=l168 sig_type=std_logic lab=nlate}
+C {lab_pin.sym} 1010 -1180 0 0 {name=l169 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 1190 -1220 2 0 {name=l170 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 1190 -1200 2 0 {name=l171 sig_type=std_logic lab=qpb}
 T {fires when the other ring is late} 1130 -1155 0 0 0.2 0.2 {}
@@ -73,8 +69,8 @@ C {lab_pin.sym} 2420 -1000 2 0 {name=l275 sig_type=std_logic lab=nclk}
 T {no detector edge after DONE} 2390 -955 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -800 0 0 {name=xdetn VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2270 -820 0 0 {name=l276 sig_type=std_logic lab=nclk}
-C {lab_pin.sym} 2270 -800 0 0 {name=l277 sig_type=std_logic lab=PTB}
-C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2270 -800 0 0 {name=l277 sig_type=std_logic lab=plate}
+C {lab_pin.sym} 2270 -780 0 0 {name=l278 sig_type=std_logic lab=armn}
 C {lab_pin.sym} 2450 -820 2 0 {name=l279 sig_type=std_logic lab=qn}
 C {lab_pin.sym} 2450 -800 2 0 {name=l280 sig_type=std_logic lab=qnb}
 T {fires when the other ring is late} 2390 -755 0 0 0.2 0.2 {}
@@ -102,18 +98,6 @@ C {lab_pin.sym} 2280 400 0 0 {name=l304 sig_type=std_logic lab=forced}
 C {lab_pin.sym} 2280 440 0 0 {name=l305 sig_type=std_logic lab=qp}
 C {lab_pin.sym} 2440 400 2 0 {name=l306 sig_type=std_logic lab=DEC}
 T {arbiter counts only when forced} 2390 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2360 600 0 0 {name=CWDONE model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2360 570 2 0 {name=l307 sig_type=std_logic lab=DONE}
-C {lab_pin.sym} 2360 630 2 0 {name=l308 sig_type=std_logic lab=VSS}
-T {output wire} 2390 645 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1200 0 0 {name=CWDEC model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1230 2 0 {name=l309 sig_type=std_logic lab=DEC}
-C {lab_pin.sym} 2780 -1170 2 0 {name=l310 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -1155 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2780 -1000 0 0 {name=CWLOOP model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2780 -1030 2 0 {name=l311 sig_type=std_logic lab=LOOP}
-C {lab_pin.sym} 2780 -970 2 0 {name=l312 sig_type=std_logic lab=VSS}
-T {output wire} 2810 -955 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 3200 -1200 0 0 {name=xmutp VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 3140 -1220 0 0 {name=l1001 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 3140 -1180 0 0 {name=l1002 sig_type=std_logic lab=gn}
@@ -163,3 +147,35 @@ C {lab_pin.sym} 3510 20 0 0 {name=l1025 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 3690 -20 2 0 {name=l1026 sig_type=std_logic lab=fdec}
 C {lab_pin.sym} 3690 0 2 0 {name=l1027 sig_type=std_logic lab=fdecb}
 T {winner of the last loop} 3630 45 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1100 -1600 0 0 {name=xarmp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1010 -1620 0 0 {name=l901 sig_type=std_logic lab=armclkp}
+C {lab_pin.sym} 1010 -1600 0 0 {name=l902 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1010 -1580 0 0 {name=l903 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1190 -1620 2 0 {name=l904 sig_type=std_logic lab=armp}
+C {lab_pin.sym} 1190 -1600 2 0 {name=l905 sig_type=std_logic lab=armpb}
+T {arms on the first falling tap edge} 1130 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 2360 -1600 0 0 {name=xarmn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 2270 -1620 0 0 {name=l906 sig_type=std_logic lab=armclkn}
+C {lab_pin.sym} 2270 -1600 0 0 {name=l907 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2270 -1580 0 0 {name=l908 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 2450 -1620 2 0 {name=l909 sig_type=std_logic lab=armn}
+C {lab_pin.sym} 2450 -1600 2 0 {name=l910 sig_type=std_logic lab=armnb}
+T {arms on the first falling tap edge} 2390 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 -1600 0 0 {name=xarmclkp VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 640 -1600 0 0 {name=l911 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 720 -1600 2 0 {name=l912 sig_type=std_logic lab=armclkp}
+T {own clock, so that the other ring's complement carries no extra load} 710 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 -1600 0 0 {name=xarmclkn VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1900 -1600 0 0 {name=l913 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 1980 -1600 2 0 {name=l914 sig_type=std_logic lab=armclkn}
+T {own clock, so that the other ring's complement carries no extra load} 1970 -1555 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 680 -1800 0 0 {name=xnlate VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 620 -1820 0 0 {name=l921 sig_type=std_logic lab=NT}
+C {lab_pin.sym} 620 -1780 0 0 {name=l922 sig_type=std_logic lab=armn}
+C {lab_pin.sym} 740 -1800 2 0 {name=l923 sig_type=std_logic lab=nlate}
+T {the other ring is late while its tap is low or it is not yet armed, so a lead past half a loop cannot wrap} 710 -1755 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1940 -1800 0 0 {name=xplate VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1880 -1820 0 0 {name=l924 sig_type=std_logic lab=PT}
+C {lab_pin.sym} 1880 -1780 0 0 {name=l925 sig_type=std_logic lab=armp}
+C {lab_pin.sym} 2000 -1800 2 0 {name=l926 sig_type=std_logic lab=plate}
+T {the other ring is late while its tap is low or it is not yet armed, so a lead past half a loop cannot wrap} 1970 -1755 0 0 0.2 0.2 {}

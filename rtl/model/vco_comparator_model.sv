@@ -2,8 +2,9 @@
 
 // The two rings' lead grows each loop with the input (vin, TOPN - TOPP in volts)
 // until it passes the dead zone, or the loop counter forces a decision, which
-// takes the sign of the last loop's lead. The first edge, which carries the
-// start-up, has a lead and an offset of its own. Times are from the rise of EN.
+// takes the sign of the last loop's lead. The first edge that the detector
+// sees, the second, carries the start-up and has a lead and an offset of its
+// own. Times are from the rise of EN.
 module vco_comparator_model (
     input  real        vin,
     input  logic       en,
@@ -92,21 +93,32 @@ module vco_comparator_model (
   endtask
 
   task automatic run_trial(input int id, input real start, input real input_mv);
-    real lead, loop_at, decide_at;
+    real lead, armed_lead, loop_at, decide_at;
     bit  fired;
     lead = 0.0;
     for (int k = 1; live(id); k++) begin
-      // The first edge integrates the input for first_lead / lead loops, so its
-      // input-referred noise is smaller than a loop's by the square root of that.
+      // The detector is armed by each ring's first falling edge, so the first
+      // edge only closes a loop, and a ring that runs alone decides on its
+      // second edge before the other closes the first loop. The armed edge
+      // integrates the input for first_lead / lead loops, so its input-referred
+      // noise is smaller than a loop's by the square root of that.
       if (k == 1) begin
-        lead = first_lead_ns_per_mv * (input_mv + first_offset_mv +
-                                       noise_draw() * $sqrt(lead_ns_per_mv / first_lead_ns_per_mv));
+        armed_lead = first_lead_ns_per_mv * (input_mv + first_offset_mv +
+                                             noise_draw() * $sqrt(lead_ns_per_mv / first_lead_ns_per_mv));
+        lead = (first_lead_ns_per_mv - lead_ns_per_mv) * (input_mv + first_offset_mv);
+        loop_at   = loop1_ns + (lead < 0.0 ? -lead : lead) / 2.0;
+        decide_at = decide_ns;
+        if ((armed_lead > dead_zone_ns || armed_lead < -dead_zone_ns) && decide_at <= loop_at) begin
+          finish(id, start, decide_at, armed_lead > 0.0);
+          return;
+        end
+        fired = 1'b0;
       end else begin
-        lead += lead_ns_per_mv * (input_mv + offset_mv + noise_draw());
+        lead = k == 2 ? armed_lead : lead + lead_ns_per_mv * (input_mv + offset_mv + noise_draw());
+        loop_at   = loop1_ns + (k - 1) * loop_ns + (lead < 0.0 ? -lead : lead) / 2.0;
+        decide_at = decide_ns + (k - 2) * loop_ns;
+        fired     = lead > dead_zone_ns || lead < -dead_zone_ns;
       end
-      loop_at   = loop1_ns + (k - 1) * loop_ns + (lead < 0.0 ? -lead : lead) / 2.0;
-      decide_at = decide_ns + (k - 1) * loop_ns;
-      fired     = lead > dead_zone_ns || lead < -dead_zone_ns;
 
       // the detector fires before the lagging ring closes its loop
       if (fired && decide_at <= loop_at) begin
