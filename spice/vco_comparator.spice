@@ -4,5 +4,5 @@
 * the mutex arbiter for forced decisions, loop and done logic).
 .subckt vco_comparator VDD VSS VREFP INP INN EN FORCE DONE DEC LOOP
 xcore VDD VSS VREFP INP INN run pt ptb nt ntb vco_core
-xdecide VDD VSS EN FORCE pt ptb nt ntb enb run DONE DEC LOOP vco_decide
+xdecide VDD VSS EN FORCE pt nt enb run DONE DEC LOOP vco_decide
 .ends

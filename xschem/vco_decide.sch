@@ -9,9 +9,7 @@ C {iopin.sym} -1400 -1160 0 0 {name=p_vss lab=VSS}
 C {ipin.sym} -1400 -1120 0 0 {name=p_en lab=EN}
 C {ipin.sym} -1400 -1080 0 0 {name=p_force lab=FORCE}
 C {ipin.sym} -1400 -1040 0 0 {name=p_pt lab=PT}
-C {ipin.sym} -1400 -1000 0 0 {name=p_ptb lab=PTB}
 C {ipin.sym} -1400 -960 0 0 {name=p_nt lab=NT}
-C {ipin.sym} -1400 -920 0 0 {name=p_ntb lab=NTB}
 C {opin.sym} -1400 -880 0 0 {name=p_enb lab=ENB}
 C {opin.sym} -1400 -840 0 0 {name=p_run lab=RUN}
 C {opin.sym} -1400 -800 0 0 {name=p_done lab=DONE}

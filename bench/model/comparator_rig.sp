@@ -32,7 +32,7 @@ xwire_free run_free 0 cparasitic c=5f
 brun run_core 0 v = v(free) > 0.5*v(vdd) ? v(run_free) : v(run_logic)
 
 xcore vdd 0 vref inp inn run_core pt ptb nt ntb vco_core
-xdecide vdd 0 en force pt ptb nt ntb enb run_logic done dec loop vco_decide
+xdecide vdd 0 en force pt nt enb run_logic done dec loop vco_decide
 
 * next-stage loads
 xload_loop loop_load loop vdd 0 sg13g2_inv_1

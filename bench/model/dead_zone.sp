@@ -18,7 +18,7 @@ xnta nta nr4 vdd 0 sg13g2_inv_1
 xnt nt nta vdd 0 sg13g2_inv_1
 xntb ntb nt vdd 0 sg13g2_inv_1
 
-xdecide vdd 0 en force pt ptb nt ntb enb run done dec loop vco_decide
+xdecide vdd 0 en force pt nt enb run done dec loop vco_decide
 
 * next-stage loads
 xload_loop loop_load loop vdd 0 sg13g2_inv_1
