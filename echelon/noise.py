@@ -20,8 +20,8 @@ from echelon import bench, ngspice
 PAIR = bench.ROOT / "bench" / "noise" / "pair.sp"
 RINGS = bench.ROOT / "bench" / "noise" / "rings.sp"
 NMAX = 8
-# the detector stops the rings once the lead passes its dead zone, so the
-# test input must leave NMAX + 2 edges at the largest lead a loop (slow_cold)
+# near balance, where the loops carry the decision; the rig's rings run on
+# past DONE, so the lead may pass the dead zone before the last edge
 TEST_INPUT_MV = 0.05
 ENABLE_NS = 10
 STOP_NS = 140

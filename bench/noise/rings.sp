@@ -1,6 +1,12 @@
 vco_comparator ring lead at a small differential input of either sign, FORCE low
 
-.include $ROOT/spice/vco_comparator.spice
+* the comparator with its rings on a copy of the RUN gate that ignores DONE,
+* so that they keep running past a decision and every measured edge exists
+.subckt comparator_free VDD VSS VREFP INP INN EN FORCE DONE DEC LOOP
+xcore VDD VSS VREFP INP INN run_free pt ptb nt ntb vco_core
+xdecide VDD VSS EN FORCE pt nt enb run DONE DEC LOOP vco_decide
+xrun_free run_free enb VSS VDD VSS sg13g2_nor2_1
+.ends
 
 .param vtest=0.05m
 
@@ -32,8 +38,8 @@ xenable_plus en_plus en_src vdd 0 sg13g2_buf_2
 xenable_minus en_minus en_src vdd 0 sg13g2_buf_2
 vforce force 0 0
 
-xplus vdd 0 vref_plus inp_plus inn_plus en_plus force done_plus dec_plus loop_plus vco_comparator
-xminus vdd 0 vref_minus inp_minus inn_minus en_minus force done_minus dec_minus loop_minus vco_comparator
+xplus vdd 0 vref_plus inp_plus inn_plus en_plus force done_plus dec_plus loop_plus comparator_free
+xminus vdd 0 vref_minus inp_minus inn_minus en_minus force done_minus dec_minus loop_minus comparator_free
 
 * next-stage loads
 xload_loop_plus loop_load_plus loop_plus vdd 0 sg13g2_inv_1
