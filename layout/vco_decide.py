@@ -132,7 +132,8 @@ def label(name, text, x, y, half=0.1):
     top.shapes(layer[name + "pin"]).insert(db.DText(text, db.DTrans(db.DVector(side * x, y))))
 
 
-# rows, bottom up: gates and mutex, detectors, loop delay, flags, arming
+# rows, bottom up: gates and mutex, detectors, loop delay and late flags,
+# flags, arming
 # The P half is drawn at x < 0 and its image makes the N half.
 for side in (1, -1):
     q = "p" if side > 0 else "n"
@@ -144,6 +145,9 @@ for side in (1, -1):
     place(f"xgrant{q}", "inv_1", -4.8, 0)
     place(f"xmut{q}", "nand2_1", -3.36, 0)
     place(f"xdet{q}", "dfrbp_1", -EDGE, 1)
+    fill(-EDGE, -15.36, 2)
+    place(f"x{q}late", "nand2_1", -15.36, 2)
+    fill(-13.44, -12.48, 2)
     fill(-EDGE, -13.92, 3)
     fill(-EDGE, -13.92, 4)
     place(f"xarm{q}", "dfrbp_1", -13.92, 4, flip=True)
@@ -152,13 +156,12 @@ place(None, "fill_1", -1.44, 0)
 place("xloop", "and2_1", -0.96, 0)
 place("xdone", "or3_1", -3.36, 1)
 place("xdec", "a21o_1", 0.0, 1)
-fill(-EDGE, -12.48, 2)
 for k in range(6):
     place(f"xrd{k + 1}", "inv_1", -5.28 - 1.44 * k, 2, flip=True)
 fill(-3.84, 4.32, 2)
 place("xenb", "inv_1", 4.32, 2)
 place("xrun", "nor2_1", 5.76, 2)
-fill(7.68, EDGE, 2)
+fill(7.68, 12.48, 2)
 place("xarb", "dfrbp_1", -13.92, 3, flip=True)
 place("xforced", "dfrbp_1", 0.0, 3)
 
@@ -180,22 +183,22 @@ label("m2", "VDD", -17.8, 2 * ROW)
 # takes the two nets on different pins.
 for side in (1, -1):
     q, other = ("p", "n") if side > 0 else ("n", "p")
-    ring, ringb = ("PT", "NTB") if side > 0 else ("NT", "PTB")
+    ring = "PT" if side > 0 else "NT"
 
     # ring tap into the arming clock, the dead zone, the mutex and the loop
     # gate; each side ends on its own pin of xloop, and the PT lead is the
-    # shorter by what the larger A pin adds, as extracted
+    # shorter by what the larger A pin and fdec's longer drop beside the
+    # late flag tap add, as extracted
     loop_pin = pin("xloop", "A" if side > 0 else "B")
-    port = -EDGE + 1.5 if side > 0 else -EDGE + 0.535
+    port = -EDGE + 2.1 if side > 0 else -EDGE + 0.535
     net(1.165, [pin(f"xarmclk{q}", "A"), pin(f"xdz1{q}", "A"), pin(f"xmut{q}", "A"), loop_pin], ends=[port])
     label("m3", ring, port + 0.1, 1.165)
 
-    # other ring's complement into the detector's D
-    x, y = pin(f"xdet{q}", "D")
-    via1(x, y, pad=0.2)
-    via2(x, y)
-    box("m3", -EDGE, y - 0.15, x + 0.145, y + 0.15)
-    label("m3", ringb, -EDGE + 0.15, y)
+    # late flag from its own ring's tap and arming flop
+    drop(*pin(f"x{q}late", "A"), 1.165)
+    x, y = pin(f"x{q}late", "B")
+    via1(x, y)
+    box("m2", x - 0.145, y - 0.1, pin(f"xdet{q}", "RESET_B")[0] + 0.1, y + 0.1)
 
     # dead zone and detector clock
     jumper(pin(f"xdz1{q}", "Y")[0], pin(f"xdz2{q}", "A")[0], 1.685)
@@ -257,6 +260,24 @@ def grants(simple, stepping):
 side = -1
 grants("n", "p")
 side = 1
+
+# late flags across the axis into the other side's detector D: each runs on
+# the upper track on its own side and on the lower one across, and nlate steps
+# over plate on the middle track
+# The swap sits right of the axis, between the grant hops and the EN drop,
+# because forced runs under the lower track mostly on the N side; with the
+# swap at the axis plate extracted 7.8 % over nlate.
+LATE_OWN, LATE_STEP, LATE_CROSS, LATE_SWAP = 8.72, 8.28, 7.84, 4.8
+drop(*pin("xplate", "Y"), LATE_OWN)
+m3(LATE_OWN, pin("xplate", "Y")[0], LATE_SWAP)
+hop(LATE_SWAP, LATE_OWN, LATE_CROSS)
+net(LATE_CROSS, [pin("xdetn", "D")], ends=[LATE_SWAP])
+drop(*pin("xnlate", "Y"), LATE_OWN)
+m3(LATE_OWN, LATE_SWAP + 0.55, pin("xnlate", "Y")[0])
+hop(LATE_SWAP + 0.55, LATE_OWN, LATE_STEP)
+m3(LATE_STEP, LATE_SWAP + 0.55, LATE_SWAP - 0.55)
+hop(LATE_SWAP - 0.55, LATE_STEP, LATE_CROSS)
+net(LATE_CROSS, [pin("xdetp", "D")], ends=[LATE_SWAP - 0.55])
 
 # detector outputs into the done and decision gates
 net(4.45, [pin("xdetp", "Q"), pin("xdone", "A"), pin("xdec", "B1")])
