@@ -27,17 +27,17 @@ T {rings run while EN and not DONE} -550 445 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 0 0 0 {name=xdz1p VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 640 0 0 0 {name=l158 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 720 0 2 0 {name=l159 sig_type=std_logic lab=pz1}
-T {dead zone, about 140 ps with xgate at typical} 710 45 0 0 0.2 0.2 {}
+T {dead-zone delay} 710 45 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 200 0 0 {name=xdz2p VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 640 200 0 0 {name=l160 sig_type=std_logic lab=pz1}
 C {lab_pin.sym} 720 200 2 0 {name=l161 sig_type=std_logic lab=pz2}
-T {dead zone, about 140 ps with xgate at typical} 710 245 0 0 0.2 0.2 {}
+T {dead-zone delay} 710 245 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 680 400 0 0 {name=xdz3p VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 640 400 0 0 {name=l162 sig_type=std_logic lab=pz2}
 C {lab_pin.sym} 720 400 2 0 {name=l163 sig_type=std_logic lab=pz3}
-T {dead zone, about 140 ps with xgate at typical} 710 445 0 0 0.2 0.2 {}
+T {dead-zone delay} 710 445 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 680 600 0 0 {name=xgatep VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 620 580 0 0 {name=l164 sig_type=std_logic lab=pz3}
+C {lab_pin.sym} 620 580 0 0 {name=l164 sig_type=std_logic lab=pz4}
 C {lab_pin.sym} 620 620 0 0 {name=l165 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 740 600 2 0 {name=l166 sig_type=std_logic lab=pclk}
 T {no detector edge after DONE} 710 645 0 0 0.2 0.2 {}
@@ -51,17 +51,17 @@ T {fires when the other ring is late} 1130 -1155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 400 0 0 {name=xdz1n VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1900 400 0 0 {name=l267 sig_type=std_logic lab=NT}
 C {lab_pin.sym} 1980 400 2 0 {name=l268 sig_type=std_logic lab=nz1}
-T {dead zone, about 140 ps with xgate at typical} 1970 445 0 0 0.2 0.2 {}
+T {dead-zone delay} 1970 445 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 1940 600 0 0 {name=xdz2n VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 1900 600 0 0 {name=l269 sig_type=std_logic lab=nz1}
 C {lab_pin.sym} 1980 600 2 0 {name=l270 sig_type=std_logic lab=nz2}
-T {dead zone, about 140 ps with xgate at typical} 1970 645 0 0 0.2 0.2 {}
+T {dead-zone delay} 1970 645 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2360 -1200 0 0 {name=xdz3n VDD=VDD VSS=VSS prefix=sg13g2_}
 C {lab_pin.sym} 2320 -1200 0 0 {name=l271 sig_type=std_logic lab=nz2}
 C {lab_pin.sym} 2400 -1200 2 0 {name=l272 sig_type=std_logic lab=nz3}
-T {dead zone, about 140 ps with xgate at typical} 2390 -1155 0 0 0.2 0.2 {}
+T {dead-zone delay} 2390 -1155 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2360 -1000 0 0 {name=xgaten VDD=VDD VSS=VSS prefix=sg13g2_}
-C {lab_pin.sym} 2300 -1020 0 0 {name=l273 sig_type=std_logic lab=nz3}
+C {lab_pin.sym} 2300 -1020 0 0 {name=l273 sig_type=std_logic lab=nz4}
 C {lab_pin.sym} 2300 -980 0 0 {name=l274 sig_type=std_logic lab=DONE}
 C {lab_pin.sym} 2420 -1000 2 0 {name=l275 sig_type=std_logic lab=nclk}
 T {no detector edge after DONE} 2390 -955 0 0 0.2 0.2 {}
@@ -177,3 +177,11 @@ C {lab_pin.sym} 1880 -1820 0 0 {name=l924 sig_type=std_logic lab=PT}
 C {lab_pin.sym} 1880 -1780 0 0 {name=l925 sig_type=std_logic lab=armp}
 C {lab_pin.sym} 2000 -1800 2 0 {name=l926 sig_type=std_logic lab=plate}
 T {the other ring is late while its tap is low or it is not yet armed, so a lead past half a loop cannot wrap} 1970 -1755 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 680 800 0 0 {name=xdz4p VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 640 800 0 0 {name=l931 sig_type=std_logic lab=pz3}
+C {lab_pin.sym} 720 800 2 0 {name=l932 sig_type=std_logic lab=pz4}
+T {delay cell: the extracted flops and the late flag's wire leave no dead zone without it, about 0.1 ns with it at typical} 710 845 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd1_1.sym} 1940 800 0 0 {name=xdz4n VDD=VDD VSS=VSS prefix=sg13g2_}
+C {lab_pin.sym} 1900 800 0 0 {name=l933 sig_type=std_logic lab=nz3}
+C {lab_pin.sym} 1980 800 2 0 {name=l934 sig_type=std_logic lab=nz4}
+T {delay cell: the extracted flops and the late flag's wire leave no dead zone without it, about 0.1 ns with it at typical} 1970 845 0 0 0.2 0.2 {}
