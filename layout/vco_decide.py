@@ -26,11 +26,12 @@ PINS = {
     "sg13g2_and2_1": {"A": (0.44, 0.68), "B": (0.975, 1.65), "X": (2.155, 2.0)},
     "sg13g2_or3_1": {"A": (1.905, 1.7), "B": (1.325, 1.7), "C": (0.66, 1.7), "X": (2.875, 2.69)},
     "sg13g2_a21o_1": {"A1": (2.395, 1.76), "A2": (2.865, 0.685), "B1": (1.9, 1.76), "X": (0.385, 2.63)},
+    "sg13g2_dlygate4sd1_1": {"A": (0.54, 1.685), "X": (3.56, 2.69)},
     "sg13g2_dfrbp_1": {"D": (0.43, 1.48), "D_TOP": (0.43, 1.78), "D_BOTTOM": (0.43, 1.18),
                        "RESET_B": (2.45, 1.74), "CLK": (6.72, 1.68), "Q": (13.35, 2.63)},
 }
 WIDTH = {"sg13g2_inv_1": 1.44, "sg13g2_nor2_1": 1.92, "sg13g2_nand2_1": 1.92, "sg13g2_and2_1": 2.4,
-         "sg13g2_or3_1": 3.36, "sg13g2_a21o_1": 3.36, "sg13g2_dfrbp_1": 13.92,
+         "sg13g2_or3_1": 3.36, "sg13g2_a21o_1": 3.36, "sg13g2_dlygate4sd1_1": 3.84, "sg13g2_dfrbp_1": 13.92,
          "sg13g2_fill_1": 0.48, "sg13g2_fill_2": 0.96}
 ROW = 3.78
 # open Metal3 on wn and qn, for the loads that only their twins have (the
@@ -137,10 +138,11 @@ def label(name, text, x, y, half=0.1):
 # The P half is drawn at x < 0 and its image makes the N half.
 for side in (1, -1):
     q = "p" if side > 0 else "n"
-    fill(-EDGE, -12.48, 0)
-    place(f"xarmclk{q}", "inv_1", -12.48, 0)
+    fill(-EDGE, -16.32, 0)
+    place(f"xarmclk{q}", "inv_1", -16.32, 0)
     for k in range(3):
-        place(f"xdz{k + 1}{q}", "inv_1", -11.04 + 1.44 * k, 0)
+        place(f"xdz{k + 1}{q}", "inv_1", -14.88 + 1.44 * k, 0)
+    place(f"xdz4{q}", "dlygate4sd1_1", -10.56, 0)
     place(f"xgate{q}", "nor2_1", -6.72, 0)
     place(f"xgrant{q}", "inv_1", -4.8, 0)
     place(f"xmut{q}", "nand2_1", -3.36, 0)
@@ -188,14 +190,20 @@ for side in (1, -1):
     # ring tap into the arming clock, the dead zone, the mutex and the loop
     # gate; each side ends on its own pin of xloop, and the PT lead is the
     # shorter by what the larger A pin and fdec's longer drop beside the
-    # late flag tap add, as extracted
+    # late flag tap add, as extracted; the NT lead runs past the row edge
     loop_pin = pin("xloop", "A" if side > 0 else "B")
-    port = -EDGE + 2.1 if side > 0 else -EDGE + 0.535
+    port = -EDGE + 1.425 if side > 0 else -EDGE - 0.14
     net(1.165, [pin(f"xarmclk{q}", "A"), pin(f"xdz1{q}", "A"), pin(f"xmut{q}", "A"), loop_pin], ends=[port])
     label("m3", ring, port + 0.1, 1.165)
 
-    # late flag from its own ring's tap and arming flop
-    drop(*pin(f"x{q}late", "A"), 1.165)
+    # late flag from its own ring's tap and arming flop; the A drop steps
+    # over to xdz1's input column on the arming clock's track to clear the
+    # pz1 jumper below
+    x, y = pin(f"x{q}late", "A")
+    tap = pin(f"xdz1{q}", "A")[0]
+    drop(x, y, 2.5)
+    m3(2.5, x, tap)
+    hop(tap, 2.5, 1.165)
     x, y = pin(f"x{q}late", "B")
     via1(x, y)
     box("m2", x - 0.145, y - 0.1, pin(f"xdet{q}", "RESET_B")[0] + 0.1, y + 0.1)
@@ -203,7 +211,13 @@ for side in (1, -1):
     # dead zone and detector clock
     jumper(pin(f"xdz1{q}", "Y")[0], pin(f"xdz2{q}", "A")[0], 1.685)
     jumper(pin(f"xdz2{q}", "Y")[0], pin(f"xdz3{q}", "A")[0], 1.685)
-    jumper(pin(f"xdz3{q}", "Y")[0], pin(f"xgate{q}", "A")[0], 1.685)
+    jumper(pin(f"xdz3{q}", "Y")[0], pin(f"xdz4{q}", "A")[0], 1.685)
+    x, y = pin(f"xdz4{q}", "X")
+    gate = pin(f"xgate{q}", "A")
+    via1(x, y)
+    box("m2", x - 0.145, y - 0.1, gate[0] + 0.1, y + 0.1)
+    m2(gate[0], gate[1], y)
+    via1(*gate)
     net(3.0, [pin(f"xgate{q}", "Y"), pin(f"xdet{q}", "CLK")])
 
     # grant into the arbiter flop; the N grant ends open over xforced's D,
