@@ -431,6 +431,26 @@ Armed detector decided mid-size trials with the wrong sign
    counts as late, and a comparator bench with inputs of a few tens of
    mV.
 
+Late flag in place of the other ring's complement
+   The detector of the entry above was kept, and each detector flop now
+   takes as its data the other ring's late flag in place of that ring's
+   complement: a kit NAND of the other ring's tap and its arming flop's
+   output, high while that tap is low or while that ring has not yet
+   armed. A ring whose armed edge leads by more than half a loop then
+   finds the other ring not yet armed and fires for itself, so the lead
+   cannot wrap. On the model bench's comparator rig at typ (schematic
+   vco_decide, the headers of mismatch sample 1, one run an input, outside
+   CI) every decision from +-2 to +-300 mV was right, +-25 mV in 6.3 ns.
+   The comparator bench gained four enables at +-24 and +-36 mV, inside
+   the band where the earlier detector wraps at some corner. On a copy
+   with each flag's arming input tied high, which is the earlier
+   detector, the bench at typ decided +24 and -24 mV wrong (2 errors),
+   and 0 with the flag. With the schematic vco_decide the model bench
+   gave ring_offset 0.09 to 0.68 mV at typ, 0.003 to 0.57 at slow_cold and
+   0.06 to 0.76 at fast_hot (8 samples each), and the static bench at typ
+   converted all eight levels exactly, with model_code_diff_lsb 0
+   (`signoff sim` runs, outside CI).
+
 Benches that read the core's netlist
    On the drawn second core the model bench stopped with 'no starve
    transistor on tail' and the noise bench with 'measure plus_pt_7 out of
@@ -445,9 +465,8 @@ Benches that read the core's netlist
 Decision logic drawing
 ----------------------
 
-The entries below were met while vco_decide was drawn by a KLayout script
-(layout/vco_decide.py on the branch armed-drawn). The tree at present keeps
-vco_decide as a schematic.
+The entries below were met while vco_decide was drawn by a KLayout script,
+layout/vco_decide.py, first on the branch armed-drawn and then in the tree.
 
 Supplies on no port
    The first LVS of vco_decide put every NMOS body on an untied substrate
@@ -524,6 +543,41 @@ Dead-zone search stopped on a metastable flop
    band of mixed decisions no wider than 0.06 ns as that metastable band
    and the dead zone as the midpoint across it (0.09 ns on sample 1); a
    wider band still stops the bench.
+
+Late flags across the axis
+   Each late flag is made in its own ring's half and feeds the other half's
+   detector, so plate and nlate cross the axis. With the two nets swapping
+   tracks at the axis, plate extracted 7.8 % above nlate, because the
+   Metal3 of forced runs under the lower track mostly on the N side. Swaps
+   at x = 3.75 um put wn 6.9 % under wp beside its Metal2 hop, and swaps
+   from 5.75 to 7.5 um shorted into the ENB jumper and the RUN pad. The
+   tracks were lowered and the swap placed at x = 4.8 um, which left the
+   pair within 0.51 %. Two step hops of 0.425 um then failed Metal2's
+   minimum area (0.143 against 0.144 um2), and the tracks were spread to
+   0.44 um apart.
+
+No dead zone with the late flags drawn
+   With the late flags drawn, the model bench stopped at typ on the nominal
+   models with 'the detector decided 1 with ring N ahead by 0.020 ns'. The
+   flag's NAND drives 7.5 fF of wire across the axis into the detector's D,
+   so the data now arrives later than the three-inverter clock delay, and
+   the extracted flops (pre_layout=0) are faster than on the schematic
+   (Dead zone narrower as extracted, above). The dead-zone deck run by hand
+   on that extraction, with a kit cell inserted ahead of each clock gate,
+   gave a dead zone of 0.03 ns with sg13g2_buf_1 and 0.11 ns with
+   sg13g2_dlygate4sd1_1. The schematic and the drawing took the delay cell
+   (xdz4p, xdz4n). The comparator bench on the drawing then forced 0 V
+   after eight loops again (36.0 ns at typ) and decided +-0.39 mV in
+   17.1 to 17.3 ns.
+
+Noise bench stopped at slow_cold
+   In the CI run at f83ee0f the noise bench stopped at slow_cold with
+   'plus_pt_10 out of interval'. Its rig stopped the rings at DONE, and
+   with the narrower dead zone of that drawing the 0.05 mV test input
+   decided before edge NMAX + 2. The rig's comparators now run their rings
+   on a copy of the RUN gate that ignores DONE, as the model bench's
+   comparator rig does, so every edge exists whatever the dead zone; the
+   edges before DONE are those of the comparator itself.
 
 CI time
 -------

@@ -2,14 +2,14 @@
 
 Echelon-eye is a 10-bit, 500 kS/s SAR ADC hard macro on IHP SG13G2, the diagnostics converter of an optical-transceiver chip. It digitises received optical power, laser bias current and die temperature from a 1.2 V supply (1.08 V to 1.32 V) over -40 C to 85 C, with a 1.6 Vpp differential full scale. The clock (16 MHz) and the references (1.0 V and 0.2 V) come from outside the macro.
 
-The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator core (input pair, bias and both rings) is drawn; every other block is a schematic.
+The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC top plates, in weak inversion with diode loads, sets the currents of two five-stage ring VCOs: each side's diode load is mirrored into the PMOS starve device of every stage of its ring, and a copy of it into an NMOS diode that starves every pull-down, so both edges of every stage follow the input. The bias stays on between trials, and each ring has its own RUN buffer. The rings race into a flip-flop phase detector with a deliberate dead zone. Each detector flop is held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, fourteen stage delays after RUN, which sees nearly the offset of the loops. Its data is the other ring's late flag, high while that ring's tap is low or while that ring has not yet armed, so a lead of more than half a loop still names the leading ring. A small input keeps both rings running, so the phase lead grows with the loop count while the jitter grows only with its square root, until the detector fires or the loop counter forces a decision. A forced decision is taken from a mutex into which the taps of both rings race, so it names the ring that led the last loop and sits at the detector's balance. Around it are bootstrap-free CMOS sampling switches, two binary cap_cmim arrays with conventional switching, a 6-bit capacitive offset trim whose bits are pins, and SystemVerilog SAR logic with the loop counter. The comparator (vco_core with the input pair, bias and both rings, and vco_decide with the decision logic) is drawn; every other block is a schematic.
 
 ## Block diagram
 
 ```
  VINP ─[dac_switch x11]─┬─ cdac (P) ─ TOPP ─┬─[top_switch]─ VCMC ─ vcm_divider
                         │   trim_dac ───────┤
- VREFP, VREFN ──────────┤                   ├── vco_comparator: vco_core (drawn) + vco_decide ── DONE, DEC, LOOP
+ VREFP, VREFN ──────────┤                   ├── vco_comparator: vco_core + vco_decide (drawn) ── DONE, DEC, LOOP
                         │   trim_dac ───────┤          ▲ EN, FORCE
  VINN ─[dac_switch x11]─┴─ cdac (N) ─ TOPN ─┴─[top_switch]       │
         ▲ SAMPLE, B[9:0]        ▲ TOPRST, TRIM[5:0]     echelon_eye_logic: sar_logic + loop_counter
@@ -110,9 +110,9 @@ The whole run at 134aa9d took 51 minutes on 8 cores and used 365 CPU-minutes (us
 
 An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
-## Comparator core layout
+## Comparator layout
 
-The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide (dead-zone delays, detector flops, mutex arbiter, loop and done logic, all kit cells) stays schematic, and spice/vco_comparator.spice joins the two.
+The comparator is two leaf cells. vco_core holds the rhigh reference with the bias diode, the tail, the input pair, the diode loads with their copies into the nmos diodes, the four MIM decaps, one RUN buffer a ring, and both five-stage rings (both edges starved) with their three-inverter taps. It is drawn by `layout/vco_core.py`, a KLayout script that places the kit's PCells and draws every wire by coordinate, and `make` writes build/gds/vco_core.gds from it. vco_decide holds the dead-zone delays, the detector flops with their arming flops and late flags, the mutex arbiter, and the loop and done logic, all kit cells. It is drawn by `layout/vco_decide.py`, which places the kit's standard cells from sg13g2_stdcell.gds and wires them by coordinate on Metal2 and Metal3, and `make` writes build/gds/vco_decide.gds from it. spice/vco_comparator.spice joins the two.
 
 One band cell holds a ring with its RUN buffer, its diode load, copy and nmos diode, its two decaps (over the rows, on Metal5 and TopMetal1) and its own VDD and VSS rails. It is placed above the axis for ring P and mirrored below it for ring N, so the two rings are the same wiring. The rails of the bands and the pair's own substrate rails meet only on the Metal3 buses at the left edge, which carry the VDD, VSS and RUN pins. The input pair lies on the axis between the bands: 16 fingers of 5/0.5 um in the order ABBABAAB ABBABAAB (common centroid), each B finger an A finger turned by 180 degrees, so that the row turned about its centre swaps INP with INN and dp with dn; dp and dn each rise on Metal3 at the centre into their band. The tail (four 1/1 um devices) and the bias diode sit right of the pair on the axis, and the rhigh resistor runs up the right edge.
 
@@ -127,7 +127,38 @@ One band cell holds a ring with its RUN buffer, its diode load, copy and nmos di
 | ring nodes, ring P / ring N | 0.14 to 3.28 fF a node, equal to within 0.005 fF |
 | dp / dn | 28.240 / 28.244 fF (0.012 %) |
 
-Every bench of signoff/echelon_eye.toml simulates the extracted vco_core in place of its schematic, and the schematic carries no estimated wire loads for it. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of the drawn core and holds the comparator bench on it to 120 ns and 0 errors. Its two rows stay open in signoff/pending because vco_decide is not drawn, and their items core_decision_time/schematic and core_errors/schematic hold the figures, simulated with the extracted vco_core beside the schematic vco_decide.
+vco_decide is five abutted rows of kit cells that share their rails, and the kit's cells carry their own well and substrate ties under the rails. From the bottom, the rows hold the arming clock inverters, the dead-zone inverters and delay cells with the detector clock gates, the grant buffers and the mutex gates, then the two detector flops with xdone and xdec between them, then the late-flag gates near the outer edges with the capture delay, xenb and xrun, then the arbiter and forced flops, and at the top the two arming flops. The P half lies left of the vertical axis and the N half is its mirror image, cell for cell and wire for wire, with xloop, xdone and xdec on the axis. Wires leave the pins vertically on Metal2 and run horizontally on Metal3. The VDD and VSS straps are on Metal2 outside both ends of the rows.
+
+Where a shared cell or the schematic treats the twins differently, the wiring is evened out as extracted. gp and gn cross at the axis with gp stepping over gn on a middle track, so both are the same length. Each late flag is made in its own ring's half and crosses to the other half's detector D on three Metal3 tracks, nlate stepping over plate, with the swap at x = 4.8 um, clear of the grant hop and the EN drop. Each arming flop is clocked by an inverter of its own ring's tap in the bottom row, whose output carries the long wire up the outer edge. Open Metal3 on wn and on qn stands in for the arbiter's D pin on wp and xdec's B1 pin on qp.
+
+![vco_decide layout](doc/vco_decide_layout.png)
+
+| Item | Figure |
+|---|---|
+| area | 729 um2, 37.2 x 19.6 um |
+| DRC (kit KLayout deck, one thread) | no violation |
+| LVS (Magic and Netgen) | 304 devices and 11 ports match |
+| extracted wiring, capacitance only | 190.8 fF in all |
+
+| Twin nets | P (fF) | N (fF) |
+|---|---|---|
+| PT / NT | 5.329 | 5.326 |
+| armclkp / armclkn | 3.709 | 3.718 |
+| armp / armn | 5.996 | 5.996 |
+| plate / nlate | 7.528 | 7.490 |
+| pz1 / nz1 | 1.088 | 1.088 |
+| pz2 / nz2 | 1.058 | 1.058 |
+| pz3 / nz3 | 1.240 | 1.241 |
+| pz4 / nz4 | 1.398 | 1.399 |
+| pclk / nclk | 2.440 | 2.439 |
+| qp / qn | 3.403 | 3.397 |
+| qpb / qnb | 0.623 | 0.621 |
+| gp / gn | 4.245 | 4.254 |
+| wp / wn | 3.803 | 3.819 |
+
+The area, DRC, LVS and wiring figures come from `signoff run signoff/vco_comparator.toml --only drc,lvs,pex -j 2` on this drawing. Each twin figure is the sum of every capacitance on the net in the vco_decide netlist extracted by that run, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins. plate / nlate is the widest pair, at 0.51 %.
+
+Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision.
 
 ## Pins
 
@@ -189,11 +220,11 @@ echelon_eye_model (rtl/model, one module a file) is a real-number SystemVerilog 
 | sampler (sampler_model) | first-order tracking, dV/dt = (VIN - V) / tau(VIN), with tau from a table of 17 input levels a side; held when TOPRST falls |
 | arrays (cdac_model) | bit k is 2^k units plus one dummy unit, each unit drawn once per sample as C_k / 2^k x (1 + sigma x N(0,1)); the top plate moves by the charge of the bottom plates' steps over the whole top-plate capacitance, the array plus the rest (c_top) |
 | trim | shift (TRIM - 31.5) x s, plus s/2 with TRIM_SEARCH high |
-| comparator (vco_comparator_model) | first edge: lead_1 = g_1 (v + v_os1 + n_1); every later loop: lead_k = lead_k-1 + g (v + v_os + n_k); the detector fires when the lead passes the dead zone, and at NMAX the loop counter forces the sign of the last lead; LOOP edges follow the loop period, DONE follows the decision delay |
+| comparator (vco_comparator_model) | armed edge (the second): lead_1 = g_1 (v + v_os1 + n_1); every later loop: lead_k = lead_k-1 + g (v + v_os + n_k); the detector fires when the lead passes the dead zone, and at NMAX the loop counter forces the sign of the last lead; LOOP edges follow the loop period, DONE follows the decision delay |
 
 The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um2, falling with the square root of the area), because the process specification's section on the MIM capacitor names its matching coefficient without a value. The noise n_k is drawn for every loop from the comparator's noise estimate (from .noise, see Results) with a fixed seed, and is an estimate.
 
-The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by edge pairs, the first-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
+The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core and vco_decide: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by an arming pulse and then edge pairs, the armed-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
 The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
 
@@ -205,7 +236,7 @@ The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
 
 ### Model against transistors
 
-`make comparator-table` runs the comparator on transistors (extracted vco_core, schematic vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on a tree whose circuits and benches are those of commit 058f49a.
+`make comparator-table` runs the comparator on transistors (extracted vco_core and vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on a tree whose circuits and benches are those of commit 058f49a.
 
 | Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
 |---|---|---|---|---|---|---|
