@@ -181,7 +181,7 @@ The schematic converter was read again once it converted at typical.
        same sign, the easy case for memory.
      - minor
      - Small inputs of the opposite sign after each large one.
-     - Bench comparator, 27 enables at every corner, on the extracted core.
+     - Bench comparator, 31 enables at every corner, on the extracted comparator.
    * - C3
      - The static levels at typ stopped with 'timestep too small' at 1.99 us.
      - serious
@@ -235,13 +235,16 @@ README names, on its extracted core, unless another run is named.
      - blocker
      - Both edges of every stage starved by mirrors of the pair current,
        no bleed, the bias on through the conversion, the mirror gates on
-       MIM decaps. The offsets now differ by 0.05 to 2.62 mV over samples 1 to 8 at the three corners, 11 of 24 over 1 mV, against 3.3 to 29 mV on the first core. The first edge follows
-       four stage delays and two tap inverters from RUN, because a tap that
-       is high while its ring waits let a ring stopped by a large input
-       look ahead (design failures, comparator core). The trim no longer
-       rests on the first edge: offset_after_trim is met at every corner.
-     - Row ring_offset (model bench, 8 samples at every corner), open in
-       signoff/pending.
+       MIM decaps. The offsets of the first edge and the loops then
+       differed by 0.05 to 2.62 mV (CI at 058f49a), because the first edge
+       follows only four stage delays from RUN. Each detector flop is now
+       armed by its own ring's first falling tap edge, so the first edge
+       that can decide is the second, and takes the other ring's late flag
+       as its data, so a lead past half a loop cannot wrap (design failures,
+       comparator core). The offsets now differ by 0.001 to 0.76 mV over
+       samples 1 to 8 at the three corners.
+     - Row ring_offset (model bench, 8 samples at every corner), met;
+       comparator bench enables at +-24 and +-36 mV for the wrap.
    * - D2
      - The lead a loop per mV falls from 79.6 ps at slow_cold to 5.7 ps at
        fast_hot, so the relative gain moves 4.5 times over the corners and
@@ -258,7 +261,7 @@ README names, on its extracted core, unless another run is named.
      - serious
      - Separate mirror paths for each ring with decoupling on every mirror
        gate, one RUN driver per ring, and separate ring rails in the layout
-       that meet only at the pins. lead_growth is 0.904, 0.912 and 0.899 at typ, slow_cold and fast_hot, so the rings gain the same step every loop near balance.
+       that meet only at the pins. lead_growth is 0.754, 0.754 and 0.743 at typ, slow_cold and fast_hot, so the rings gain a steady step every loop near balance.
      - Row lead_growth (threshold bench, nominal extracted core at every
        corner).
    * - D4
@@ -267,7 +270,7 @@ README names, on its extracted core, unless another run is named.
      - serious
      - The pair lies between the two rings in common centroid, each finger
        of one side a turned copy of the other's, and dp and dn extract at
-       28.240 and 28.244 fF. The forced threshold is 0.0078 mV at every corner.
+       28.240 and 28.244 fF. The forced threshold is 0.023 mV at every corner.
      - Row forced_threshold (threshold bench, bisected to 0.02 mV at every
        corner).
    * - D5

@@ -628,3 +628,15 @@ Offset decks ran past their read
    with the offset bench at 129 CPU-minutes against 178 and the whole run
    at 51 minutes and 365 CPU-minutes against 64 and 462, part of which is
    the machine's load. It still misses 30 minutes and 200 CPU-minutes.
+
+Whole run slower with the drawn decision logic
+   The clean-clone CI run at 817b165 took 92 minutes on 8 cores and 643
+   CPU-minutes, against 51 minutes and 365 at 134aa9d; every bench took 1.4
+   to 3.1 times its earlier CPU time, and the static transient about 55
+   minutes a corner against 33 to 34. For the first 11 minutes a 2-core
+   offset run outside CI shared the machine. Between the two runs every
+   transistor bench took the extracted vco_decide in place of its
+   schematic, and with the armed detector and its wider dead zone the
+   model's mean loop count rose from 3.3 to 11.3 to 14.3 to 18.3 a
+   conversion, so the rings run longer in every trial. Neither cause was
+   measured apart. Open.

@@ -118,8 +118,8 @@ one conversion to the next, so drift and low-frequency noise are not reduced.
 The count is given below for three values of sigma, with s = 1.33 mV and
 m = 0.166 mV. A step near its threshold is decided after NMAX loops, so sigma
 is the comparator's NMAX noise. The noise bench (an estimate from .noise, on
-the extracted core, in the clean-clone run that the README names) gives 0.058 mV at slow_cold,
-0.071 mV at typ and 0.078 mV at fast_hot. The procedure takes the largest,
+the extracted core, in the clean-clone run that the README names) gives 0.057 mV at slow_cold,
+0.070 mV at typ and 0.077 mV at fast_hot. The procedure takes the largest,
 rounded up to 0.08 mV, which also covers a fast part at 27 C. The search time
 counts seven steps of n conversions at 2 us each.
 

@@ -18,39 +18,39 @@ The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC t
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit 058f49a, with an empty HOME, which ended `SIGNOFF OPEN` for both configurations (exit 0) after 64 minutes on 8 cores. That commit is the first with the second comparator core (schematic and drawing), so every comparator figure differs from the earlier runs. A second `.ci/run` in a clean clone at commit 134aa9d, whose circuits are those of 058f49a and whose offset bench runs shorter decks (see CI time), ended `SIGNOFF OPEN` for both configurations (exit 0) after 51 minutes and printed the same value for every one of the 239 figures of the specification rows. The commits after it change only documents and the reasons of pending rows. Every transistor bench simulates the extracted vco_core (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. Rows marked open are in `signoff/pending` with their reasons.
+The figures below were read from one `.ci/run` in a clean clone at commit 817b165, with an empty HOME, which ended `SIGNOFF PASS` for both configurations (exit 0) after 92 minutes on 8 cores. That commit is the first with the drawn vco_decide and the armed detector with late flags, so every comparator figure differs from the earlier runs. Every transistor bench simulates the extracted vco_core and vco_decide (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. signoff/pending holds only ci_time, which no configuration judges.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
-| conversion_typical: 8 DC levels at typ, TRIM 32 | at most 2 LSB | 0 LSB (all eight codes exact, no LATE) | convert, typ | extracted core |
-| static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (the lowest level, 5 for 4); trim code 32 at every corner; no LATE | static | extracted core |
-| comparator_time: longest decision incl. forced | at most 120 ns | 26.7 / 36.0 / 55.4 ns (fast_hot / typ / slow_cold) | comparator | extracted core |
-| comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, 27 enables each | comparator | extracted core |
-| offset_before_trim | within +-40 mV | -4.7 to +4.7 mV | offset | extracted core |
-| offset_after_trim | at most 1 mV | 0.6 mV at typ, 0.9 mV at slow_cold, 0.8 mV at fast_hot (worst of 12 samples) | offset | extracted core |
-| sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 60.47 dB at typ, 60.54 at slow_cold, 60.68 at fast_hot | model | model |
-| inl | within +-1 LSB | 0.38 / 0.34 / 0.38 LSB worst at typ / slow_cold / fast_hot | model | model |
-| power at typ, 500 kS/s | at most 150 uW | 93.1 uW (VDD 86.5, VREFP 7.1, VREFN -0.5), first whole conversion period after reset | power, typ | extracted core, synthesised logic on transistors |
-| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (model without its noise estimate, as the transient has none) | static | model and extracted core |
+| conversion_typical: 8 DC levels at typ, TRIM 32 | at most 2 LSB | 0 LSB (all eight codes exact, no LATE) | convert, typ | extracted comparator |
+| static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (the lowest level, 5 for 4); trim code 32 at every corner; no LATE | static | extracted comparator |
+| comparator_time: longest decision incl. forced | at most 120 ns | 26.7 / 36.0 / 55.5 ns (fast_hot / typ / slow_cold) | comparator | extracted comparator |
+| comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, 31 enables each | comparator | extracted comparator |
+| offset_before_trim | within +-40 mV | -4.7 to +4.7 mV | offset | extracted comparator |
+| offset_after_trim | at most 1 mV | 0.7 mV at typ, 0.9 mV at slow_cold, 0.8 mV at fast_hot (worst of 12 samples) | offset | extracted comparator |
+| sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 60.67 dB at typ, 60.60 at slow_cold, 60.59 at fast_hot | model | model |
+| inl | within +-1 LSB | 0.35 / 0.31 / 0.38 LSB worst at typ / slow_cold / fast_hot | model | model |
+| power at typ, 500 kS/s | at most 150 uW | 97.7 uW (VDD 91.1, VREFP 7.1, VREFN -0.5), first whole conversion period after reset | power, typ | extracted comparator, synthesised logic on transistors |
+| model_agreement: model against transistors on the 8 levels | within +-1 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (model without its noise estimate, as the transient has none) | static | model and extracted comparator |
 | logic_bench, logic_reset | 0 | 0 failures of 104 checks, 0 unknown outputs | logic | RTL and model |
 | logic setup and hold slack, route violations | at least 0 ns, 0 | 0.867 ns, 0.123 ns, 0 | flow | routed logic |
-| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 60.47 dB worst, met at every corner; 3.3 to 11.3 loops, missed at every corner | model | printed only |
+| sndr_stretch, mean_loops (stretch) | 59 dB, 3 loops | 60.59 dB worst, met at every corner; 14.3 to 18.3 loops, missed at every corner | model | printed only |
 
 The project's own rows, from the same run:
 
 | Row | Limit | Figure | Run |
 |---|---|---|---|
-| ring_offset (open): offset a loop less offset of the first edge | at most 1 mV | 0.23 to 2.26 mV at typ, 0.05 to 1.88 at slow_cold, 0.25 to 2.62 at fast_hot; 11 of 24 samples over | model |
-| forced_threshold: nominal core, bisected to 0.02 mV | within +-0.1 mV | 0.0078 mV at every corner | threshold |
-| lead_growth: lead gained a loop at 0.1 mV against the free rings' | at least 0.5 | 0.904 / 0.912 / 0.899 (typ / slow_cold / fast_hot) | threshold |
-| comparator_noise_one_loop | at most 0.5 mV | 0.145 / 0.182 / 0.201 mV (slow_cold / typ / fast_hot) | noise |
-| comparator_noise_nmax | at most 0.2 mV | 0.058 / 0.071 / 0.078 mV (slow_cold / typ / fast_hot) | noise |
+| ring_offset: offset a loop less offset of the armed edge | at most 1 mV | 0.09 to 0.68 mV at typ, 0.001 to 0.57 at slow_cold, 0.08 to 0.76 at fast_hot | model |
+| forced_threshold: nominal core, bisected to 0.02 mV | within +-0.1 mV | 0.023 mV at every corner | threshold |
+| lead_growth: lead gained a loop at 0.1 mV against the free rings' | at least 0.5 | 0.754 / 0.754 / 0.743 (typ / slow_cold / fast_hot) | threshold |
+| comparator_noise_one_loop | at most 0.5 mV | 0.145 / 0.181 / 0.200 mV (slow_cold / typ / fast_hot) | noise |
+| comparator_noise_nmax | at most 0.2 mV | 0.057 / 0.070 / 0.077 mV (slow_cold / typ / fast_hot) | noise |
 | static_late: static levels ending with LATE | 0 | 0 at every corner | static |
 | convert_late: converted levels ending with LATE | 0 | 0 at typ | convert |
 | dac_binary: bit 9 against bits 0 to 8 plus the dummy | within +-0.1 % | -0.0002 % worst (fast_hot) | cdac_char |
 | tracking_tau: largest tracking time constant over 0.2 V to 1.0 V | at most 50 ns | 11.0 ns at slow_cold, 3.6 ns at typ, 2.1 ns at fast_hot | switch_tau |
 | trim_step_low, trim_step_high: trim step from code 0 to 63 | 1.29 to 1.55 mV | 1.326 to 1.328 mV | trim_step |
-| vco_comparator: core_decision_time, core_errors (open, vco_decide not drawn) | 120 ns, 0 | 55.4 ns at slow_cold, 0 errors, in the items /schematic | vco_comparator.toml |
+| vco_comparator: core_decision_time, core_errors | 120 ns, 0 | 26.7 / 36.0 / 55.5 ns, 0 errors at every corner | vco_comparator.toml |
 
 All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch, which opens stage 2 of both rings, since they are one cell) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench, and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) fail the model's rows in `make check-model`, its own check.
 
@@ -59,56 +59,54 @@ The threshold bench runs the nominal extracted core with the rings free at 0.1 m
 | Corner | Loop (ns) | Lead a loop (ps per mV) | Lead over loop (% per mV) | FORCE after EN (ns) |
 |---|---|---|---|---|
 | slow_cold | 7.28 | 175.8 | 2.41 | 55.1 |
-| typ | 4.72 | 84.2 | 1.78 | 35.7 |
-| fast_hot | 3.49 | 50.3 | 1.44 | 26.5 |
+| typ | 4.72 | 84.2 | 1.78 | 35.8 |
+| fast_hot | 3.50 | 50.3 | 1.44 | 26.5 |
 
 ![lead against loop count](doc/plots/lead_loops.png)
 
-The plot shows the lead of ring P at each loop from that run, 0.1 mV above and below the forced threshold. It grows by the same step every loop on both sides at every corner, so the rings do not pull into lock near balance.
+The plot shows the lead of ring P at each loop from that run, 0.1 mV above and below the forced threshold. It grows by a steady step every loop on both sides at every corner, so the rings do not pull into lock near balance. The step is larger above the threshold than below it (lead_growth 1.25 and 0.75 at typ), because the forced threshold (0.023 mV) lies about 0.025 mV above the balance of the loops (-0.0025 mV at typ).
 
 The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. The offset drifts little between 27 C and the corners, because the loops now carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
 
-The ring_offset row stays open. The first rising tap edge follows four stage delays and two inverters from RUN, and over that half loop the rings' start-up sets much of the delay, so the first edge sees another offset than the loops (doc/failures.rst, comparator core). A trial near its threshold runs past the first edge and is decided by the loops, so the row's miss does not reach offset_after_trim, but a first edge can still decide a trial whose input lies between the two offsets. Each stage edge carries its own starve device's mismatch, and the second rising tap edge, which averages fourteen stage edges, lies within 0.75 mV of the loops on every sample of that run. A detector held off until that edge met the row in a later CI run but decided trials of some tens of mV with the wrong sign in the converter, and on the comparator alone decided +-25 mV wrong, while +-5, +-15 and +-40 mV were right, most likely because the lead at the second edge can then exceed half a loop, so the tree keeps the unarmed detector, which decided all of them right (doc/failures.rst, comparator core).
+The ring_offset row is met on every sample at every corner. Each stage edge carries its own starve device's mismatch, so the first rising tap edge, which follows four stage delays and two inverters from RUN, saw another offset than the loops (up to 2.6 mV in the CI run at 058f49a). Each detector flop is now held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, which averages fourteen stage edges. A detector armed that way alone decided trials of some tens of mV with the wrong sign, because the lead at the second edge can then exceed half a loop and the flop then reads the other ring's previous edge. Its data is therefore the other ring's late flag, a NAND of that ring's tap and its arming flop, so a ring that finds the other not yet armed fires for itself (doc/failures.rst, comparator core). Both the armed edge and the late flag are drawn in vco_decide.
 
 The noise estimate adds the input pair's noise over the bandwidth of one loop (or NMAX loops) to each ring's timing jitter per loop, referred to the input through the measured lead. Both figures meet their budget at every corner with a margin of at least 2.5.
 
 | Power at typ | uW | Part |
 |---|---|---|
-| VDD | 86.5 | |
+| VDD | 91.1 | |
 | VREFP | 7.1 | |
 | VREFN | -0.5 | |
-| total | 93.1 | power bench, first whole conversion period after reset |
-| comparator bias, always on | 52.9 | VDD 48.1 and VREFP 4.7 uW, an operating point of the extracted core alone with RUN low, run outside the benches |
-| the rest | 40.2 | rings while running, DAC and trim switching, divider, logic |
+| total | 97.7 | power bench, first whole conversion period after reset |
+| comparator bias, always on | 52.9 | VDD 48.1 and VREFP 4.7 uW, an operating point of the extracted core alone with RUN low, run outside the benches on an earlier tree and not repeated on this one |
+| the rest | 44.8 | rings while running, decision logic, DAC and trim switching, divider, logic |
 
-The comparator's bias alone takes 57 % of the total, against a total of 46.2 uW with the first core. Its bias now stays on between trials, so the mirror gates and their decaps are settled when the rings start, and the pair runs at twice the earlier current (four reference units of about 4.7 uA in the tail), with a copy of each side into the NMOS diode that starves the pull-downs. The whole stays 57 uW under the 150 uW limit.
+The comparator's bias alone takes 54 % of the total, against a total of 46.2 uW with the first core. The total rose from 93.1 uW in the CI run at 134aa9d, with the armed detector, its late flags and the wider dead zone; the parts of that rise were not measured apart. Its bias now stays on between trials, so the mirror gates and their decaps are settled when the rings start, and the pair runs at twice the earlier current (four reference units of about 4.7 uA in the tail), with a copy of each side into the NMOS diode that starves the pull-downs. The whole stays 52 uW under the 150 uW limit.
 
-The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.78 mV of the same sign and once of the opposite sign, then at 0 V (forced) and at +-0.39 mV. The slowest decision is forced, 55.4 ns after EN at slow_cold, which leaves 35.2 ns of the 90.6 ns slot at 55 % duty. The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient.
+The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.78 mV of the same sign and once of the opposite sign, then at 0 V (forced), at +-0.39 mV, and at +-24 and +-36 mV, where the lead at the armed edge passes half a loop at some corner. The slowest decision is forced, 55.5 ns after EN at slow_cold, which leaves 35.1 ns of the 90.6 ns slot at 55 % duty. +-0.39 mV takes 16.0 / 17.1 / 26.5 ns and +-24 mV 4.9 / 6.6 / 9.8 ns (fast_hot / typ / slow_cold). On a copy with each late flag's arming input tied high, the bench at typ decided +24 and -24 mV with the wrong sign (a `signoff sim` run on the schematic vco_decide, outside CI). The tracking distortion of the bootstrap-free switch was estimated at about -79 dBc HD3 for the 30.6 kHz tone at slow_cold, by a short calculation from the switch_tau curve outside the benches, not from a transient.
 
 ### CI time
 
-The benches of the two runs above, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up):
+The benches of the CI runs at 134aa9d and 817b165, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up):
 
-| Bench | Runs at 134aa9d | 058f49a (min) | 134aa9d (min) | Change |
-|---|---|---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of six (432 decks) | 178 | 129 | each deck ends 0.5 ns after its read, the bisection starts from +-0.8 mV |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 130 | 106 | the search decks end after their read; most of the drop is the machine's load |
-| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 48 | 40 | none |
-| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 43 (22 wall) | 36 (18 wall) | none |
-| power | 1, 2.6 us with the synthesised logic on transistors | 28 | 25 | none |
-| threshold | 3 corners, the forced-threshold bisection and the free rings | 14 | 13 | none |
-| comparator | 3 corners, 3.4 us each | 8 | 6 | none |
-| noise | 3 corners | 9 | 8 | none |
-| flow, logic | 1 each | 1.5 | 1.2 | none |
-| cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 | none |
-| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 5.7 (wall) | 4.5 (wall) | none |
-| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | about 10 (wall) | about 6 (wall) | none |
+| Bench | Runs at 817b165 | 134aa9d (min) | 817b165 (min) |
+|---|---|---|---|
+| offset | 36 samples, each a search of six or seven decks and a bisection of six | 129 | 228 |
+| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 106 | 187 |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 40 | 74 |
+| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 36 | 62 |
+| power | 1, 2.6 us with the synthesised logic on transistors | 25 | 36 |
+| threshold | 3 corners, the forced-threshold bisection and the free rings | 13 | 21 |
+| comparator | 3 corners, 3.4 us (134aa9d) and 3.9 us (817b165) each | 6 | 18.5 |
+| noise | 3 corners | 8 | 13 |
+| flow, logic | 1 each | 1.2 | 1.3 |
+| cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 |
+| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 4.5 (wall) | 10.2 (wall) |
+| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | about 6 (wall) | about 15 (wall) |
 
-The benches that did not change also took less time at 134aa9d, by 7 to 25 %, so part of every difference is the load of the machine beside the run, which was not the same. The offset bench's own saving was measured apart: one search deck took 19.9 s alone on a core against 22.0 s before, and a sample takes 12 decks in place of 13.
+The whole run at 817b165 took 92 minutes on 8 cores and used 643 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`), against 51 minutes and 365 CPU-minutes at 134aa9d. For its first 11 minutes a 2-core offset run outside CI shared the machine. Every transistor bench now simulates the extracted vco_decide, and the model's mean loop count a conversion rose from 3.3 to 11.3 to 14.3 to 18.3, so the rings run longer in every trial; how much of the rise each of these causes was not measured. The longest single run is the static bench's 16.4 us transient, about 55 minutes a corner. On a machine with 2 cores the same work would take about 322 minutes, far past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending.
 
-The whole run at 134aa9d took 51 minutes on 8 cores and used 365 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`), against 64 minutes and 462 CPU-minutes at 058f49a. On a machine with 2 cores the same work would take about 183 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending. The longest single run is the static bench's 16.4 us transient, 33 to 34 minutes a corner at 134aa9d.
-
-An offset deck takes 8 to 25 s, and almost all of it goes to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
+At 134aa9d an offset deck took 8 to 25 s, and almost all of it went to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
 
 ## Comparator layout
 
@@ -226,33 +224,33 @@ The unit's sigma is 0.74 %, from the kit's cap_cmim mismatch model (1 % for 1 um
 
 The model bench (`python3 -m echelon.model`) takes every parameter from block simulations at the run's corner and sample, through the run's header and netlist, with the extracted vco_core and vco_decide: each bit's capacitance and the rest of the top plate (AC, with the kit's capacitor mismatch left out, since the model draws its own units), the tracking time constant at 17 levels a side, the trim step, the rings' lead and period from free runs at +-2 mV, the dead zone from vco_decide driven by an arming pulse and then edge pairs, the armed-edge and forced decision delays, and the noise estimate of echelon/noise.py. The comparator's offset comes from the bench's own comparator instance, whose mismatch draws are not those of the offset bench's front end, so it is an approximation. The ring transients run at reltol 1e-3, which moved the lead by 0.2 % and the balance by 0.13 mV on one typ sample. The model has no coupling between the rings. On the second core the transistors' lead also grows by the same step every loop near balance (lead_growth, see Results), so the two agree there. The bench writes model.params into its run folder, searches the trim code on the model as the tester does, converts a coherent sine (251 cycles in 4096 samples at -0.5 dBFS) and a ramp of 16 points an LSB, and prints sndr_db, inl_lsb, dnl_lsb, mean_loops and the parameters. One run takes about 2 CPU-minutes in CI. The static bench runs the same model on its eight levels with the transistors' trim code and prints model_code_diff_lsb.
 
-The CI run at 058f49a (see Results) gave, over 8 samples at each corner:
+The CI run at 817b165 (see Results) gave, over 8 samples at each corner:
 
 | Corner | sndr_db | inl_lsb | dnl_lsb | mean_loops | ring_offset_mv |
 |---|---|---|---|---|---|
-| typ | 60.47 to 61.30 | 0.19 to 0.38 | 0.19 to 0.44 | 6.8 to 8.9 | 0.23 to 2.26 |
-| slow_cold | 60.54 to 61.16 | 0.25 to 0.34 | 0.19 to 0.50 | 3.3 to 9.2 | 0.05 to 1.88 |
-| fast_hot | 60.68 to 61.24 | 0.20 to 0.38 | 0.19 to 0.63 | 9.1 to 11.3 | 0.25 to 2.62 |
+| typ | 60.67 to 61.31 | 0.18 to 0.35 | 0.19 to 0.44 | 16.2 to 17.2 | 0.09 to 0.68 |
+| slow_cold | 60.60 to 61.17 | 0.19 to 0.31 | 0.13 to 0.38 | 14.7 to 15.6 | 0.001 to 0.57 |
+| fast_hot | 60.59 to 61.23 | 0.18 to 0.38 | 0.19 to 0.38 | 14.3 to 18.3 | 0.08 to 0.76 |
 
 ### Model against transistors
 
-`make comparator-table` runs the comparator on transistors (extracted vco_core and vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a first-edge decision counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on a tree whose circuits and benches are those of commit 058f49a.
+`make comparator-table` runs the comparator on transistors (extracted vco_core and vco_decide, the loop counter through d_cosim, one ngspice run an input) and on the model with the same corner's nominal parameters and no noise, at typ without mismatch. Times run from the rise of EN to DONE, and a decision before either ring closes a loop counts 0 loops. The table comes from `scripts/comparator_table.py` on a run of that target on commit 817b165.
 
 | Input (mV) | Transistors (ns) | Loops | Decision | Model (ns) | Loops | Decision |
 |---|---|---|---|---|---|---|
-| 0 | 36.11 | 8 | 0 | 35.88 | 8 | 1 |
-| 0.39 | 17.02 | 4 | 1 | 12.07 | 3 | 1 |
-| -0.39 | 17.01 | 4 | 0 | 12.07 | 3 | 0 |
-| 0.78 | 7.64 | 2 | 1 | 7.35 | 2 | 1 |
-| -0.78 | 7.64 | 2 | 0 | 7.35 | 2 | 0 |
-| 2 | 7.50 | 2 | 1 | 7.35 | 1 | 1 |
-| -2 | 7.49 | 2 | 0 | 7.35 | 1 | 0 |
-| 10 | 2.81 | 1 | 1 | 2.63 | 0 | 1 |
-| -10 | 2.79 | 1 | 0 | 2.63 | 0 | 0 |
-| 200 | 2.25 | 0 | 1 | 2.63 | 0 | 1 |
-| -200 | 2.23 | 0 | 0 | 2.63 | 0 | 0 |
+| 0 | 36.14 | 8 | 0 | 35.95 | 8 | 1 |
+| 0.39 | 21.93 | 5 | 1 | 17.09 | 4 | 1 |
+| -0.39 | 21.92 | 5 | 0 | 21.81 | 5 | 0 |
+| 0.78 | 12.44 | 3 | 1 | 12.37 | 3 | 1 |
+| -0.78 | 12.43 | 3 | 0 | 12.37 | 3 | 0 |
+| 2 | 7.65 | 2 | 1 | 7.65 | 2 | 1 |
+| -2 | 7.64 | 2 | 0 | 7.65 | 2 | 0 |
+| 10 | 7.25 | 1 | 1 | 7.65 | 1 | 1 |
+| -10 | 7.24 | 1 | 0 | 7.65 | 1 | 0 |
+| 200 | 5.37 | 0 | 1 | 8.13 | 1 | 1 |
+| -200 | 5.36 | 0 | 0 | 8.13 | 1 | 0 |
 
-Every decision away from zero has the same sign on both, and the loop counts agree within one loop. At zero input both are forced after eight loops, the transistors deciding 0 and the model 1. Zero lies within 0.01 mV of the nominal forced threshold (0.0078 mV, bisected to 0.02 mV), where either sign is correct. The model decides +-0.39 mV one loop earlier than the transistors, and its first-edge decisions all take the same 2.63 ns.
+Every decision away from zero has the same sign on both, and from -10 to +10 mV the loop counts agree within one loop. At zero input both are forced after eight loops, the transistors deciding 0 and the model 1; zero lies within 0.03 mV of the nominal forced threshold (threshold bench), where either sign is correct. The model decides +0.39 mV one loop earlier than -0.39 mV and than the transistors; its characterised offsets are +0.004 mV at the armed edge and +0.003 mV a loop. At +-200 mV the leading ring's armed edge finds the other ring not yet armed and decides at 5.4 ns, before the slower ring closes a loop, while the model takes the armed-edge decision delay measured at 20 mV (7.65 ns) and lets the loop close first, so it decides 2.8 ns later with one loop.
 
 ## Logic
 
@@ -269,7 +267,7 @@ The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this se
 
 ## Levels at every corner
 
-`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on commit 15d97c0, whose circuits are those of the CI run above, reached the end of every deck, each deck taking 18 to 19.5 minutes of one core:
+`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted core). Its run on commit 15d97c0, whose circuits are those of commit 058f49a (the unarmed detector and the schematic vco_decide), reached the end of every deck, each deck taking 18 to 19.5 minutes of one core:
 
 | Level code | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 |---|---|---|---|---|---|---|---|---|
@@ -287,7 +285,7 @@ Each block's shortest bench was run once outside CI (`make crossings`) at four c
 
 ## Use
 
-The tools come with the machine image: ngspice 45, xschem, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which runs the benches at every corner, checks the drawn core's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. Every item that is not met or not built yet stands in `signoff/pending`, so a run of this tree is meant to end `SIGNOFF OPEN`, which is not a sign-off.
+The tools come with the machine image: ngspice 45, xschem, KLayout with its Python module, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, and the IHP SG13G2 PDK under `$PDK_ROOT`. The project also needs `signoff`, the sign-off command, which runs the benches at every corner, checks the drawn comparator's DRC, LVS and extraction, and holds each figure to the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, and is not a sign-off. Every item that is not met or not built yet stands in that list. It now holds only ci_time, which no configuration judges, so both configurations ended `SIGNOFF PASS` in the run at 817b165 while the whole run still misses the specification's CI time (see CI time).
 
 Convert the eight DC levels at the typical corner on transistors, printing each level's code and its error against the ideal code:
 
@@ -305,11 +303,11 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 |---|---|
 | xschem/ | leaf cells: dac_switch, top_switch, vcm_divider, trim_dac, vco_core, vco_decide |
 | spice/ | cdac (one side), vco_comparator, echelon_eye_analog, echelon_eye |
-| layout/ | the KLayout script of vco_core and the script of its picture |
+| layout/ | the KLayout scripts of vco_core and vco_decide and the script of their pictures |
 | rtl/ | sar_logic, loop_counter, echelon_eye_logic (the synthesised top), d_cosim wrappers, and the real-number model in rtl/model |
 | bench/ | ngspice decks of the benches, the rigs they include, the noise and model decks, the logic testbenches and the crossing corners |
 | echelon/ | trim search, tester-log reader, command benches (convert, static, offset, noise, model, logic, flow), measurements (SNDR, INL, DNL), the model's own check, gate-netlist writer |
 | scripts/ | Yosys synthesis script, the OpenROAD flow configuration (scripts/flow), the comparator table and the datasheet plots |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest and Icarus tests, with their inputs in tests/cases and the planted faults in tests/faults |
-| doc/ | datasheet with its plots, design review, design failures, trim procedure, crossings, layout picture |
+| doc/ | datasheet with its plots, design review, design failures, trim procedure, crossings, layout pictures |

@@ -2,7 +2,7 @@
 
 Echelon-eye is a 10-bit, 500 kS/s successive-approximation ADC hard macro on IHP SG13G2. It is the diagnostics converter of an optical-transceiver chip and digitises received optical power, laser bias current and die temperature. The input is fully differential with a 1.6 Vpp full scale, the macro runs from one 1.2 V supply, and the clock and references come from outside.
 
-The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents, mirrored, starve both edges of every stage of two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
+The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMOS input pair whose drain currents, mirrored, starve both edges of every stage of two five-stage ring VCOs. The rings race into a flip-flop phase detector that has a deliberate dead zone, so a small input keeps both rings running while their phase difference grows with every loop. Each detector flop is armed by its own ring's first falling edge and reads the other ring's late flag, so the first edge that can decide is the second, and a lead of more than half a loop still names the leading ring. The detector fires once the lead exceeds the dead zone, and after NMAX = 8 loops a mutex arbiter forces the decision. The comparator's offset is cancelled by a 6-bit capacitive trim whose bits are pins, set once on the tester.
 
 ## Block diagram
 
@@ -23,7 +23,7 @@ The comparator is an eye-opening VCO comparator. The DAC top plates drive an NMO
 | top_switch | holds a top plate at VCMC while TOPRST is high (bottom-plate sampling) |
 | vcm_divider | VCMC at about 0.7 VDD from a resistor divider, off in reset |
 | trim_dac | 6-bit trim arrays on both top plates, switched in opposite directions when SAMPLE falls |
-| vco_comparator | input pair, bias and both rings (vco_core, drawn), detector, arbiter and loop logic (vco_decide) |
+| vco_comparator | input pair, bias and both rings (vco_core), detector with its arming flops and late flags, arbiter and loop logic (vco_decide), both drawn |
 | sar_logic, loop_counter | sequencer, SAR and output registers, LATE flag, loop counter with FORCE at NMAX |
 
 ## Pins
@@ -78,39 +78,39 @@ The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The 
 
 ## Performance
 
-The figures below come from one CI run in a clean clone at commit 058f49a on 25 December 2026, unless the Run column names another. A second CI run at commit 134aa9d, with the same circuits and a shorter offset bench, printed the same value for every figure of the specification rows. Transistor figures simulate the extracted comparator core (vco_core, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below come from one CI run in a clean clone at commit 817b165 on 25 December 2026, which ended SIGNOFF PASS for both configurations. Transistor figures simulate the extracted comparator (vco_core and vco_decide, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
-| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 1 LSB (fast_hot) | CI | transistors, extracted core |
-| Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | CI | transistors, extracted core |
-| Comparator decision incl. forced, +-0.78 mV | 120 ns | 36.0 ns | 55.4 ns (slow_cold) | CI | transistors, extracted core |
-| Comparator wrong or late decisions | 0 | 0 | 0 | CI | transistors, extracted core |
-| Offset before trim | +-40 mV | -4.7 to +4.7 mV | -4.7 to +4.7 mV | CI | transistors, extracted core |
-| Offset after trim | 1 mV | 0.6 mV | 0.9 mV (slow_cold) | CI | transistors, extracted core |
-| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 60.47 dB | 60.47 dB (typ) | CI | model |
-| INL | +-1 LSB | 0.38 LSB | 0.38 LSB (typ and fast_hot) | CI | model |
-| DNL | | 0.44 LSB | 0.63 LSB (fast_hot) | CI | model |
-| Power at 500 kS/s, first conversion period after reset | 150 uW | 93.1 uW | | CI | transistors, synthesised logic |
+| Static conversion after trim, 8 DC levels | +-2 LSB | 0 LSB | 1 LSB (fast_hot) | CI | transistors, extracted comparator |
+| Conversion at typ, TRIM 32 | +-2 LSB | 0 LSB | | CI | transistors, extracted comparator |
+| Comparator decision incl. forced, +-0.78 mV | 120 ns | 36.0 ns | 55.5 ns (slow_cold) | CI | transistors, extracted comparator |
+| Comparator wrong or late decisions | 0 | 0 | 0 | CI | transistors, extracted comparator |
+| Offset before trim | +-40 mV | -4.7 to +4.7 mV | -4.7 to +4.7 mV | CI | transistors, extracted comparator |
+| Offset after trim | 1 mV | 0.7 mV | 0.9 mV (slow_cold) | CI | transistors, extracted comparator |
+| SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 60.67 dB | 60.59 dB (fast_hot) | CI | model |
+| INL | +-1 LSB | 0.35 LSB | 0.38 LSB (fast_hot) | CI | model |
+| DNL | | 0.44 LSB | 0.44 LSB (typ) | CI | model |
+| Power at 500 kS/s, first conversion period after reset | 150 uW | 97.7 uW | | CI | transistors, synthesised logic |
 | Model against transistors, 8 levels | +-1 LSB | 0 LSB | 1 LSB (fast_hot) | CI, model without its noise estimate | model and transistors |
 | Logic bench failures | 0 | 0 of 104 checks | | CI | RTL and model |
 | Unknown outputs after reset | 0 | 0 | | CI | RTL |
 | Setup slack, slow and fast, 5 % derate | at least 0 | | 0.867 ns | CI | routed logic |
 | Hold slack, slow and fast, 5 % derate | at least 0 | | 0.123 ns | CI | routed logic |
 | Detailed-route violations | 0 | 0 | | CI | routed logic |
-| Forced threshold, nominal core | +-0.1 mV | 0.0078 mV | 0.0078 mV | CI | transistors, extracted core |
-| Lead growth near balance | at least 0.5 | 0.904 | 0.899 (fast_hot) | CI | transistors, extracted core |
-| First-edge offset against the loops' | 1 mV | 2.26 mV | 2.62 mV (fast_hot, 11 of 24 over), open | CI | model bench, extracted core |
-| SNDR, stretch | at least 59 dB | 60.47 dB | 60.47 dB | CI | model |
-| Mean loops a conversion, stretch | at most 3 | 6.8 to 8.9 | 11.3 (fast_hot) | CI | model |
+| Forced threshold, nominal comparator | +-0.1 mV | 0.023 mV | 0.023 mV | CI | transistors, extracted comparator |
+| Lead growth near balance | at least 0.5 | 0.754 | 0.743 (fast_hot) | CI | transistors, extracted comparator |
+| Armed-edge offset against the loops' | 1 mV | 0.68 mV | 0.76 mV (fast_hot) | CI | model bench, extracted comparator |
+| SNDR, stretch | at least 59 dB | 60.67 dB | 60.59 dB | CI | model |
+| Mean loops a conversion, stretch | at most 3 | 16.2 to 17.2 | 18.3 (fast_hot), missed | CI | model |
 
-The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.145, 0.182 and 0.201 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.058, 0.071 and 0.078 mV, against budgets of 0.5 and 0.2 mV (CI, extracted core). The rings' lead a loop per millivolt, over the loop period, is 2.41, 1.78 and 1.44 % at slow_cold, typ and fast_hot, so the rings' gain moves by a factor of 1.7 over the corners.
+The comparator's input-referred noise is an estimate from .noise, because ngspice transient is noiseless. Over one loop it is 0.145, 0.181 and 0.200 mV rms at slow_cold, typ and fast_hot, and over eight loops 0.057, 0.070 and 0.077 mV, against budgets of 0.5 and 0.2 mV (CI, extracted comparator). The rings' lead a loop per millivolt, over the loop period, is 2.41, 1.78 and 1.44 % at slow_cold, typ and fast_hot, so the rings' gain moves by a factor of 1.7 over the corners.
 
-Of the 93.1 uW at typ, the comparator's bias takes 52.9 uW, because it stays on between trials so that the rings start on settled mirrors (an operating point of the extracted core alone, outside the benches).
+Of the 97.7 uW at typ, the comparator's bias takes 52.9 uW, because it stays on between trials so that the rings start on settled mirrors (an operating point of the extracted core alone, outside the benches).
 
 ## Curves
 
-The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at 058f49a, and from `make comparator-table` on the same tree, and by `scripts/lead_plot.py` from the threshold bench of that CI run.
+The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at 817b165, and from `make comparator-table` on the same commit, and by `scripts/lead_plot.py` from the threshold bench of that CI run.
 
 ![model spectrum](plots/model_spectrum.png)
 
@@ -122,8 +122,12 @@ The plots are made by `scripts/datasheet_plots.py` from the model bench's record
 
 ![lead against loop count at 0.1 mV](plots/lead_loops.png)
 
-## Comparator core layout
+## Comparator layout
 
 The comparator core (reference, bias, input pair, loads and mirrors, decaps, RUN buffers, both rings and their tap buffers) is drawn by `layout/vco_core.py` in 1795 um2 (38.5 x 46.6 um). Ring N is the mirrored copy of ring P, each with its own rails and RUN buffer, and the 16-finger input pair lies between them in common centroid, turned-copy symmetric, so that dp and dn extract at 28.240 and 28.244 fF. DRC (kit deck) is clean, LVS matches 79 devices and 10 ports, and the extracted wiring adds 152.4 fF.
 
 ![vco_core layout](vco_core_layout.png)
+
+The decision logic (vco_decide: dead-zone delays, detector flops with their arming flops and late flags, mutex arbiter, loop and done logic) is drawn from the kit's standard cells by `layout/vco_decide.py` in 729 um2 (37.2 x 19.6 um), five rows with the N half the mirror image of the P half. DRC is clean, LVS matches 304 devices and 11 ports, the extracted wiring adds 190.8 fF, and every pair of twin nets extracts within 0.51 %.
+
+![vco_decide layout](vco_decide_layout.png)
