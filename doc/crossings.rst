@@ -120,6 +120,48 @@ The ff_low_supply bit-9 error of -0.041 % meets its row but is about a
 hundred times that of the other crossings, and its cause has
 not been looked into.
 
+Run on the drawn comparator
+---------------------------
+
+A second run of the same benches at the same crossings, two samples each,
+was made on 25 December 2026 on commit 76619e7, whose circuits are those of
+the CI run at 817b165: the extracted vco_core and vco_decide with the armed
+detector and its late flags, capacitance only (``signoff sim
+bench/crossings.toml comparator cdac_char switch_tau trim_step offset
+--corner ss_hot,ff_low_supply,ss_bcs,ff_wcs --samples 2 -j 8``, the command
+of ``make crossings`` on eight cores). Every row was met at every crossing.
+
+==========  =============  ====================================================  ====================
+Bench       Corner         Figure                                                Met
+==========  =============  ====================================================  ====================
+comparator  ss_hot         decision 43.66 ns, 0 errors                           yes
+comparator  ff_low_supply  decision 26.95 ns, 0 errors                           yes
+comparator  ss_bcs         decision 41.22 ns, 0 errors                           yes
+comparator  ff_wcs         decision 37.02 ns, 0 errors                           yes
+cdac_char   ss_hot         msb_error -0.0005 %                                   yes
+cdac_char   ff_low_supply  msb_error -0.0400 %                                   yes
+cdac_char   ss_bcs         msb_error -0.0000 %                                   yes
+cdac_char   ff_wcs         msb_error -0.0002 %                                   yes
+switch_tau  ss_hot         tau_max 6.81 ns                                       yes
+switch_tau  ff_low_supply  tau_max 2.98 ns                                       yes
+switch_tau  ss_bcs         tau_max 9.21 ns                                       yes
+switch_tau  ff_wcs         tau_max 2.52 ns                                       yes
+trim_step   ss_hot         s 1.3262 mV                                           yes
+trim_step   ff_low_supply  s 1.3279 mV                                           yes
+trim_step   ss_bcs         s 1.3279 mV                                           yes
+trim_step   ff_wcs         s 1.3263 mV                                           yes
+offset      ss_hot         before -0.67 and -0.67 mV, after 0.3 and 0.8 mV       yes
+offset      ff_low_supply  before -0.67 and +0.67 mV, after 0.4 and 0.4 mV       yes
+offset      ss_bcs         before -0.67 and +0.67 mV, after 0.6 and 0.4 mV       yes
+offset      ff_wcs         before -0.67 and +0.67 mV, after 0.5 and 0.6 mV       yes
+==========  =============  ====================================================  ====================
+
+The two samples of this run drew offsets within one trim step of the
+midpoint (codes 31 and 32), so they are not the samples of the first run,
+and the smaller after-trim figures do not show on their own that the drift
+between 27 C and the crossings is smaller now. The comparator's slowest
+decision is forced at every crossing, 43.7 ns at ss_hot.
+
 Clock duty
 ----------
 

@@ -279,7 +279,7 @@ No conversion ended with LATE. At fast_hot the lowest level converts one code hi
 
 ## Crossings and clock duty
 
-Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table. The crossings have not been run on the second core.
+Each block's shortest bench was run once outside CI (`make crossings`) at four crossings of the sign-off corners: ss at 85 C, ff at 1.08 V and 85 C, and ss and ff with the opposite passive corners. The corners are in bench/crossings.toml, outside signoff/, so CI never takes them. The run was on commit b086074 with the schematic comparator core, two mismatch samples for the offset bench. The comparator (18.9 to 34.4 ns, no error), the arrays, the sampling switches and the trim met their rows at every crossing. offset_after_trim missed at three crossings, with up to 2.8 mV at ss and 85 C, which is the drift of the offset between the search at 1.2 V and 27 C and the crossing. doc/crossings.rst has the table. A second run on commit 76619e7, with the drawn comparator of the CI run at 817b165 and two other samples (offsets within one trim step), met every row at every crossing, offset_after_trim within 0.8 mV and the comparator within 43.7 ns; those samples do not show by themselves that the drift is smaller.
 
 `make duty` runs the static bench, with its production trim search, at slow_cold with the clock at 45 % and 55 % duty. Run on the extracted core at commit 9a2f64f, it converted the eight levels exactly at both duties with trim code 32 and no LATE. The convert bench at slow_cold had done the same earlier at both duties. Neither has been run on the second core.
 
