@@ -184,7 +184,7 @@ label("m2", "VDD", -17.8, 2 * ROW)
 # The N twin of every P wire is its mirror image, except where a shared cell
 # takes the two nets on different pins.
 for side in (1, -1):
-    q, other = ("p", "n") if side > 0 else ("n", "p")
+    q = "p" if side > 0 else "n"
     ring = "PT" if side > 0 else "NT"
 
     # ring tap into the arming clock, the dead zone, the mutex and the loop
