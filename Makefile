@@ -44,7 +44,7 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 demo: all
-	signoff sim signoff/echelon_eye.toml convert --corner typ
+	scripts/demo.sh
 
 # the configurations run side by side, the short ones on two threads, because
 # the long first one leaves most cores idle near its end; it prints as it goes,

@@ -1,26 +1,29 @@
-"""Convert bench: the whole converter on transistors at TRIM 32, its DC levels in decks of four.
+"""Convert bench: the whole converter on transistors at TRIM 32, its DC levels in decks of two.
 
-Each deck starts from reset, so no transient runs longer than four
+Each deck starts from reset, so no transient runs longer than two
 conversions, and the decks run side by side.
 """
 
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from echelon import bench, ngspice
 
 TEMPLATE = bench.ROOT / "bench" / "convert.sp"
 LEVELS = 8
-PER_DECK = 4
+PER_DECK = 2
 BITS = 10
 # RST_N rises at 0.2 us and every conversion takes 2 us; the last READY of a
 # deck falls about 0.1 us before its end
 START_US = 0.4
 CONVERSION_US = 2.0
-DECK_MINUTES_A_LEVEL = 12
+# the decks share the cores with the other benches' runs, so a deck of about
+# 15 CPU-minutes can take three times that on the clock
+DECK_MINUTES_A_LEVEL = 30
 
 
 def level_codes(template=TEMPLATE, environ=None):
@@ -95,8 +98,18 @@ def convert(run, folder, trim_code, title="echelon-eye levels", per_deck=PER_DEC
         found = ngspice.run(text, folder, name, wanted=wanted, minutes=DECK_MINUTES_A_LEVEL * count)
         return [read_level(found, k, vdd) for k in range(1, count + 1)]
 
+    # each deck's levels are printed as it ends, because the whole run takes many minutes
+    start = time.monotonic()
+    results = [None] * len(jobs)
     with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        results = list(pool.map(simulate, jobs))
+        running = {pool.submit(simulate, job): index for index, job in enumerate(jobs)}
+        for future in as_completed(running):
+            index = running[future]
+            results[index] = future.result()
+            first = index * per_deck
+            converted = ", ".join(f"level {first + k + 1} code {code} error {code - codes[first + k]}"
+                                  + (" LATE" if late else "") for k, (code, late) in enumerate(results[index]))
+            print(f"after {(time.monotonic() - start) / 60:.1f} min: {converted}", flush=True)
     return [level for group in results for level in group]
 
 

@@ -21,10 +21,7 @@ def main():
     if code is None:
         return 1
 
-    # one deck from reset through all eight levels, because a deck of levels 5
-    # to 8 from reset stopped at slow_cold with a timestep too small
-    levels = convert.convert(run, folder, code, f"echelon-eye static levels, trim code {code}",
-                             per_deck=convert.LEVELS)
+    levels = convert.convert(run, folder, code, f"echelon-eye static levels, trim code {code}")
     convert.report(convert.level_codes(), levels)
 
     # the model on the same levels, with this corner's blocks and the same code,

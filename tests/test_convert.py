@@ -48,25 +48,29 @@ def test_deck_converts_its_own_levels_and_ends_after_them(tmp_path):
     assert text.endswith("\n.end\n") and text.count("\n.end\n") == 1
 
 
-def test_levels_come_back_in_order_from_decks_of_four(tmp_path, monkeypatch):
+def test_levels_come_back_in_order_from_decks_of_two(tmp_path, monkeypatch, capsys):
     run = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_VDD": "1.2"}
     codes = convert.level_codes()
     decks = {}
 
     def simulate(text, folder, name, wanted=(), minutes=20):
-        decks[name] = text
+        decks[name] = (text, minutes)
         first = int(name.split("_")[1]) - 1
         found = {}
         for k, code in enumerate(codes[first:first + convert.PER_DECK], 1):
-            found |= measured(code + first, k == 2, k)
+            found |= measured(code - first, k == 2, k)
         return found
 
     monkeypatch.setattr(convert.ngspice, "run", simulate)
     levels = convert.convert(run, tmp_path, 31)
-    assert sorted(decks) == ["levels_1_to_4", "levels_5_to_8"]
-    assert [code for code, _ in levels] == [code for code in codes[:4]] + [code + 4 for code in codes[4:]]
-    assert [late for _, late in levels] == [False, True, False, False] * 2
-    assert all("trim_code=31 " in text for text in decks.values())
+    assert sorted(decks) == ["levels_1_to_2", "levels_3_to_4", "levels_5_to_6", "levels_7_to_8"]
+    assert [code for code, _ in levels] == [code - 2 * (k // 2) for k, code in enumerate(codes)]
+    assert [late for _, late in levels] == [False, True] * 4
+    assert all("trim_code=31 " in text and minutes == 2 * convert.DECK_MINUTES_A_LEVEL
+               for text, minutes in decks.values())
+    printed = capsys.readouterr().out
+    assert f"level 3 code {codes[2] - 2} error -2, level 4 code {codes[3] - 2} error -2 LATE\n" in printed
+    assert printed.count("min: level ") == 4
 
 
 def test_a_deck_without_its_levels_fails(tmp_path, monkeypatch):
