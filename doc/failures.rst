@@ -601,8 +601,15 @@ Levels 5 to 8 from reset stopped at slow_cold
    just as the tap of ring P made its first edge and nothing on the arrays
    switched. The same levels convert in the one deck that runs from reset
    through all eight (CI at c3f8c45 and eab9670). The cause is not traced. The static
-   bench keeps its one deck of eight levels, and only the convert bench at
-   typ runs two decks side by side, where every code was exact.
+   bench kept its one deck of eight levels, and only the convert bench at
+   typ ran two decks side by side, where every code was exact.
+
+   That stop was on the first comparator core. With the drawn vco_decide and
+   the armed detector, the static bench at slow_cold in four decks of two
+   levels, each from reset, ran through (`signoff sim`, extracted
+   comparator, trim code 32): every level exact, no LATE, and the model
+   within 0 LSB, as in the one deck of the CI run at 817b165. Both the static
+   and the convert bench now run decks of two levels side by side.
 
 Dead-zone search in two passes moved the model
    A dead-zone search on the model bench that tried every third lead first
