@@ -1,16 +1,8 @@
-vco_comparator decision time and sign, twenty-seven enables
+vco_comparator decision time and sign, thirty-one enables
 
-.include $ROOT/spice/vco_comparator.spice
+.include $ROOT/bench/include/comparator.sp
 
-* supplies, the cell on its own source
-vsupply vdd 0 {vdd}
-vcell vdd_cell vdd 0
-vref vref_src 0 {vrefp}
-rref vref_src vref 20
-
-* top plates at VCMC through their DAC capacitance
-vcm cm_src 0 {0.7*vdd}
-rcm cm_src cm 100
+* differential input about VCMC, one level a slot
 vstep_p step_p cm pwl(0 0 50n 0 51n 0.1 175n 0.1 176n 0.00039 300n 0.00039 301n 0.1 425n 0.1 426n -0.00039 550n -0.00039
 + 551n -0.1 675n -0.1 676n -0.00039 800n -0.00039 801n -0.1 925n -0.1 926n 0.00039 1050n 0.00039
 + 1051n 0.2 1175n 0.2 1176n 0.00039 1300n 0.00039 1301n 0.2 1425n 0.2 1426n -0.00039 1550n -0.00039
@@ -28,33 +20,6 @@ vstep_n step_n cm pwl(0 0 50n 0 51n -0.1 175n -0.1 176n -0.00039 300n -0.00039 3
 + 2801n 0.375 2925n 0.375 2926n -0.00039 3050n -0.00039 3051n 0 3175n 0 3176n -0.000195
 + 3300n -0.000195 3301n 0.000195
 + 3425n 0.000195 3426n -0.012 3550n -0.012 3551n 0.012 3675n 0.012 3676n -0.018 3800n -0.018 3801n 0.018)
-
-* 300 ohm into 3.2 pF settles a 0.375 V step well inside the 31 ns before EN
-rdac_p step_p inp 300
-rdac_n step_n inn 300
-xcdac_p inp 0 cap_cmim w=46u l=46u m=1
-xcdac_n inn 0 cap_cmim w=46u l=46u m=1
-
-* slot enables, 94 ns of each 125 ns
-venable en_src 0 pulse(0 {vdd} 81n 100p 100p 93.9n 125n)
-xenable en en_src vdd 0 sg13g2_buf_2
-
-xdut vdd_cell 0 vref inp inn en force done dec loop vco_comparator
-
-* loop counter
-abridge_in [loop en done] [loop_d en_d done_d] bridge_in
-* one threshold, so no edge passes through the unknown state and counts twice
-.model bridge_in adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=50p fall_delay=50p)
-acounter [loop_d en_d done_d] [force_d] counter
-.model counter d_cosim delay=50p simulation="ivlng" sim_args=["$ROOT/build/cosim/counter_cosim.vvp"]
-abridge_out [force_d] [force_drive] bridge_out
-.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p input_load=1f)
-xforce force force_drive vdd 0 sg13g2_buf_1
-
-* next-stage loads
-xload_loop loop_load loop vdd 0 sg13g2_inv_1
-xload_done done_load done vdd 0 sg13g2_inv_1
-xload_dec dec_load dec vdd 0 sg13g2_inv_1
 
 .save v(en) v(done) v(dec) i(vcell) i(vref)
 .tran 2n 3925n
