@@ -24,10 +24,11 @@ rinp inp_source vinp 50
 rinn inn_source vinn 50
 
 * clock and reset from the bench
+* CLK reaches only the logic's bridge, so it has no buffer: the buffer's
+* switching took about a sixth of a conversion's Newton iterations
 .param duty=0.5
-vclk clk_source 0 pulse(0 {vdd} 10n 200p 200p {duty*62.5n-0.2n} 62.5n)
+vclk clk 0 pulse(0 {vdd} 10n 200p 200p {duty*62.5n-0.2n} 62.5n)
 vrst rst_source 0 pwl(0 0 200n 0 200.2n {vdd})
-xclkbuf clk clk_source vdd vss sg13g2_buf_2
 xrstbuf rst_n rst_source vdd vss sg13g2_buf_2
 
 * static trim pins from the tester
