@@ -647,3 +647,20 @@ Whole run slower with the drawn decision logic
    model's mean loop count rose from 3.3 to 11.3 to 14.3 to 18.3 a
    conversion, so the rings run longer in every trial. Neither cause was
    measured apart. Open.
+
+Forced threshold off the loop balance with NMAX 4
+   With the loop counter forcing after 4 loops in place of 8, a forced
+   front-end deck at balance took 22.5 s against 40.3 s and a one-level
+   convert deck at typ 341 s against 381 s, with the same code. The
+   threshold bench at slow_cold then put the forced threshold at +0.055 mV
+   and the loop balance at -0.002 mV, so 0.1 mV below the threshold the
+   lead grew by only 0.43 of the free rings' gain, and lead_growth (at
+   least 0.5) was missed. At typ and fast_hot it was 0.59 and 0.61, against
+   0.75 and 0.74 with NMAX 8. The gap between threshold and balance behaves as a
+   fixed lead at the forced decision, roughly 40 ps at slow_cold and 15 ps
+   at typ on the nominal extracted core (an estimate from the threshold and
+   the lead a loop), spread over NMAX loops, so half the loops about double
+   it. The bisection ends on a grid of 0.016 mV, so each threshold is known
+   to 0.008 mV and lead_growth to about 0.08. With NMAX 6 lead_growth was
+   0.59 at slow_cold and 0.75 at typ, but a convert deck saved only 4 % of
+   its Newton iterations. NMAX stays at 8 until that lead is found.
