@@ -1,15 +1,29 @@
 """Offset bench: one mismatch sample, its offset before trim, the production trim search, and what is left after.
 
 The offset adds to the input, so the decision flips where the input equals
-minus the offset. Both figures come from the whole comparator's decisions on
-the first trial, never from a node inside it. The search runs at the tester's
-1.2 V and 27 C with the corner's process and this sample's mismatch; the flip
-point with the code found is then located to within 0.1 mV at the corner's
-own supply and temperature by bisection, and after_mv is the largest offset
-it allows.
+minus the offset. The search runs at the tester's 1.2 V and 27 C with the
+corner's process and this sample's mismatch, on the whole comparator's first
+decisions. The flip point with the code found is then taken at the corner's
+own supply and temperature from one deck of two cycles, in which the rings run
+past DONE until the loop counter raises FORCE. The lead of ring P over ring N
+at LOOP edge NMAX, where a forced decision is taken, is read at two inputs
+either side of zero, and the flip point is where that lead crosses zero,
+interpolated linearly between them. A flip outside the two inputs takes a
+second deck around the point extrapolated from the first. after_mv is the
+flip point's magnitude.
+
+The mutex that takes the forced decision has a balance of its own, which
+puts the forced threshold of the nominal core 0.025 mV from the balance of
+the loops (threshold bench), so the lead's zero and the decisions' flip can
+differ by that much.
+
+With bisect = 1 (signoff sim ... offset --at bisect=1) the flip point is also
+bisected on the decisions to 0.1 mV, as it was before the lead was read, and
+both figures are printed.
 """
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -17,8 +31,53 @@ from echelon import bench, frontend, ngspice
 from echelon.trim import MIDPOINT
 
 STEP_MV = 1.33
+INPUTS_MV = (-0.5, 0.5)
+AROUND_MV = 0.1
 SPANS_MV = (0.8, 1.6, 8.0)
 RESOLUTION_MV = 0.1
+
+
+def zero_crossing(points):
+    """Input where the lead crosses zero, and whether two of the inputs straddle it.
+
+    points holds (input_mv, lead_ns) of two inputs or more. The crossing is
+    interpolated linearly between the two inputs next to it, or extrapolated
+    from the two whose leads lie nearest zero. The lead must grow with the
+    input; one that falls is a pair of rings or of inputs taken the wrong way
+    round.
+    """
+    ordered = sorted(points)
+    if len(ordered) < 2:
+        raise ValueError(f"two inputs or more are needed, not {len(ordered)}")
+    for (low, lead_low), (high, lead_high) in zip(ordered, ordered[1:]):
+        if not high > low:
+            raise ValueError(f"the inputs must differ, not {low} and {high} mV")
+        if not lead_high > lead_low:
+            raise ValueError(f"the lead of ring P does not grow with the input: {lead_low:.4f} ns at {low:.4f} mV, "
+                             f"{lead_high:.4f} ns at {high:.4f} mV")
+    pairs = list(zip(ordered, ordered[1:]))
+    straddling = [pair for pair in pairs if pair[0][1] <= 0 <= pair[1][1]]
+    (low, lead_low), (high, lead_high) = straddling[0] if straddling else pairs[0] if ordered[0][1] > 0 else pairs[-1]
+    return low - lead_low * (high - low) / (lead_high - lead_low), bool(straddling)
+
+
+def lead_flip(run, folder, code, draws):
+    """Flip point in mV from the lead at the forced loop, with a second deck where the first does not straddle it."""
+    inputs_mv = INPUTS_MV
+    points = []
+    for deck in (1, 2):
+        name = f"lead_{deck}"
+        shifted, leads_ns, found = frontend.leads(run, folder, name, [value * 1e-3 for value in inputs_mv], code)
+        draws.check(found, name)
+        for value, lead in zip(shifted, leads_ns):
+            print(f"{name}: lead of ring P at LOOP edge {frontend.NMAX} {lead * 1e3:+.2f} ps at {value * 1e3:+.4f} mV")
+            points.append((value * 1e3, lead))
+        flip, inside = zero_crossing(points)
+        if inside:
+            return flip
+        print(f"{name}: the lead crosses zero outside its inputs, near {flip:+.4f} mV")
+        inputs_mv = (flip - AROUND_MV, flip + AROUND_MV)
+    raise ValueError(f"the lead crosses zero outside the inputs of both decks, near {flip:+.4f} mV")
 
 
 def flip_point(decide):
@@ -55,9 +114,39 @@ def flip_point(decide):
     return low, high
 
 
+def bisect_flip(run, folder, code, draws):
+    """The bisected bracket of the flip point in mV, one deck a decision."""
+    steps = []
+
+    def decide(input_mv):
+        name = f"bisect_{len(steps) + 1}"
+        (one,), found = frontend.decide(run, folder, name, [input_mv * 1e-3], code, False)
+        draws.check(found, name)
+        steps.append(name)
+        return one
+
+    return flip_point(decide)
+
+
+def bisect_requested(environ=None):
+    """Whether the run asks for the bisection beside the lead (signoff sim ... --at bisect=1)."""
+    environ = os.environ if environ is None else environ
+    given = environ.get("SIGNOFF_BISECT")
+    if given is None:
+        return False
+    try:
+        value = float(given)
+    except ValueError:
+        value = -1.0
+    if value not in (0.0, 1.0):
+        raise bench.BenchError(f"bisect = {given!r} is neither 0 nor 1")
+    return value == 1.0
+
+
 def main():
     run = bench.environment()
     folder = Path(run["SIGNOFF_DIR"])
+    bisect = bisect_requested()
     code, draws = frontend.production_search(run, folder)
     if code is None:
         return 1
@@ -65,27 +154,23 @@ def main():
     # before trim: what the code found cancels, with the nominal step
     print(f"before_mv = {-(code - MIDPOINT) * STEP_MV:.4f}")
 
-    # after trim: where the whole comparator flips with the code found
-    steps = []
+    # after trim: where the lead at the forced loop crosses zero with the code found
+    flip = lead_flip(run, folder, code, draws)
+    print(f"flip_mv = {flip:.4f}")
+    print(f"after_mv = {abs(flip):.4f}")
 
-    def decide(input_mv):
-        name = f"after_{len(steps) + 1}"
-        (one,), found = frontend.decide(run, folder, name, [input_mv * 1e-3], code, False)
-        draws.check(found, f"check {name}")
-        steps.append(name)
-        return one
-
-    low, high = flip_point(decide)
-    for name, bound in (("after_low_mv", low), ("after_high_mv", high)):
-        if math.isfinite(bound):
-            print(f"{name} = {bound:.4f}")
-    print(f"after_mv = {frontend.largest_magnitude((low, high)):.4f}")
+    if bisect:
+        low, high = bisect_flip(run, folder, code, draws)
+        for name, bound in (("after_low_mv", low), ("after_high_mv", high)):
+            if math.isfinite(bound):
+                print(f"{name} = {bound:.4f}")
+        print(f"bisect_after_mv = {frontend.largest_magnitude((low, high)):.4f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (bench.BenchError, ngspice.SimulationError, ValueError) as error:
+    except (bench.BenchError, ngspice.SimulationError, frontend.LeadError, ValueError) as error:
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)
