@@ -105,9 +105,16 @@ CORNER_LEVELS = --at c1=37 --at c2=222 --at c3=389 --at c4=511 --at c5=512 --at 
 corner-levels: all
 	signoff sim signoff/echelon_eye.toml convert --corner typ,slow_cold,fast_hot $(CORNER_LEVELS) -j 3 --out build/corner_levels
 
+# once outside CI: the offset bench with the flip point also bisected on the
+# decisions, four samples a corner, and a table of both methods
+offset-compare: all
+	signoff sim signoff/echelon_eye.toml offset --corner typ,slow_cold,fast_hot --samples 4 --at bisect=1 -j 3 \
+	  --out build/offset_compare
+	$(PYTHON) scripts/offset_table.py build/offset_compare/spec/offset
+
 # once outside CI: each block's shortest bench at the crossing corners, and the
 # static bench at the ends of the clock's duty range
-.PHONY: crossings duty check-model comparator-table corner-levels
+.PHONY: crossings duty check-model comparator-table corner-levels offset-compare
 
 crossings: netlists cosim
 	signoff sim bench/crossings.toml comparator cdac_char switch_tau trim_step offset \

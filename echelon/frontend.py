@@ -161,8 +161,8 @@ def free_deck(folder, name, inputs_v, trim_code, stop_ns, devices):
                             r"\g<1> free_run pt nt enb vco_comparator_free", "the comparator instance")
     body = bench.substitute(body, r"^(acounter_in\s+\[\s*\S+\s+\S+\s+)done_load(\s*\])", r"\g<1>free_done\g<2>",
                             "the counter's DONE input")
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
-               *(f"print @{device}[delvto]" for device in devices),
+    # the draws print with the start-up file's digits, as in the decision decks, so that they compare exactly
+    control = [".control", "set wr_singlescale", "set wr_vecnames", *(f"print @{device}[delvto]" for device in devices),
                f"tran 0.1n {stop_ns:g}n 0 2n", "rusage totaltime", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
     return "\n".join([f".param {input_params(inputs_v)} trim_code={trim_code} trim_search=0", body,
                       free_comparator(body),

@@ -1,3 +1,6 @@
+import importlib.util
+import shutil
+
 import numpy as np
 import pytest
 
@@ -180,6 +183,7 @@ def test_free_deck_adds_its_devices_after_the_front_end(tmp_path):
     assert "tran 0.1n 595.5n 0 2n" in lines
     assert lines.index("print @n.xcmp.xcore.x6.nsg13_lv_nmos[delvto]") < lines.index("tran 0.1n 595.5n 0 2n")
     assert "wrdata lead_1.txt v(en) v(loop) v(force) v(pt) v(nt)" in lines
+    assert not [line for line in lines if "numdgt" in line]
 
 
 # the bench
@@ -245,3 +249,39 @@ def test_bisection_only_when_asked():
     for given in ("2", "yes", "0.5"):
         with pytest.raises(bench.BenchError, match="neither 0 nor 1"):
             offset.bisect_requested({"SIGNOFF_BISECT": given})
+
+
+# the table of both methods
+
+def offset_table():
+    spec = importlib.util.spec_from_file_location("offset_table", bench.ROOT / "scripts" / "offset_table.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_table_rows_and_cpu_seconds_per_method():
+    table = offset_table()
+    rows = {row["corner"]: row for row in map(table.sample_row, sorted((CASES / "runs").iterdir()))}
+    assert rows["typ"]["sample"] == 2 and rows["typ"]["trim_code"] == 31
+    assert rows["typ"]["search"] == (30.0, 2) and rows["typ"]["lead"] == (80.25, 1) and rows["typ"]["bisect"] == (70.0, 2)
+    assert table.inside(rows["typ"]) and not table.inside(rows["slow_cold"])
+    text = table.table(list(rows.values())).splitlines()
+    assert text[2].startswith("| typ | 2 | 31 | -0.3 to -0.2 | 0.3 | -0.2619 | 0.2619 | yes |")
+    assert text[3].startswith("| slow_cold | 1 | 33 |") and "| no |" in text[3]
+    assert text[-1].startswith("| all | 2 |") and text[-1].endswith("| 50 | 170 | 70 |")
+
+
+def test_table_fails_on_a_missing_figure_or_time(tmp_path):
+    table = offset_table()
+    source = CASES / "runs" / "typ_bisect_1.0_sample_2"
+    for name in ("no_figure", "no_time"):
+        folder = tmp_path / name
+        shutil.copytree(source, folder)
+        if name == "no_figure":
+            text = (folder / "command.log").read_text()
+            (folder / "command.log").write_text(text.replace("flip_mv = -0.2619\n", ""))
+        else:
+            (folder / "bisect_2.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+        with pytest.raises(SystemExit):
+            table.sample_row(folder)

@@ -1,0 +1,1 @@
+* slow_cold bisect=1.0 sample 1

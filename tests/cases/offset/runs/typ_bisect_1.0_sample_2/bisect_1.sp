@@ -1,0 +1,1 @@
+bisect_1 deck

@@ -1,0 +1,1 @@
+lead_1 deck

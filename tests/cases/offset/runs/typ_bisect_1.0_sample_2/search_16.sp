@@ -1,0 +1,1 @@
+search_16 deck

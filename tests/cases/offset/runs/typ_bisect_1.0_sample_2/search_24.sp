@@ -1,0 +1,1 @@
+search_24 deck
