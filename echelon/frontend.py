@@ -163,7 +163,7 @@ def free_deck(folder, name, inputs_v, trim_code, stop_ns, devices):
                             "the counter's DONE input")
     # the draws print with the start-up file's digits, as in the decision decks, so that they compare exactly
     control = [".control", "set wr_singlescale", "set wr_vecnames", *(f"print @{device}[delvto]" for device in devices),
-               f"tran 0.1n {stop_ns:g}n 0 2n", "rusage totaltime", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
+               f"tran 0.1n {stop_ns:g}n 0 2n", "rusage time", f"wrdata {name}.txt {' '.join(WAVES)}", ".endc"]
     return "\n".join([f".param {input_params(inputs_v)} trim_code={trim_code} trim_search=0", body,
                       free_comparator(body),
                       "vfree_done free_done 0 0", "xfree_run free_run enb force vdd vss sg13g2_nor2_1",

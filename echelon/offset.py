@@ -1,25 +1,28 @@
 """Offset bench: one mismatch sample, its offset before trim, the production trim search, and what is left after.
 
 The offset adds to the input, so the decision flips where the input equals
-minus the offset. The search runs at the tester's 1.2 V and 27 C with the
-corner's process and this sample's mismatch, on the whole comparator's first
-decisions. The flip point with the code found is then taken at the corner's
-own supply and temperature from one deck of two cycles, in which the rings run
-past DONE until the loop counter raises FORCE. The lead of ring P over ring N
-at LOOP edge NMAX, where a forced decision is taken, is read at two inputs
-either side of zero, and the flip point is where that lead crosses zero,
-interpolated linearly between them. A flip outside the two inputs takes a
-second deck around the point extrapolated from the first. after_mv is the
-flip point's magnitude.
+minus the offset. The search runs on the whole comparator's first decisions
+at the tester's 1.2 V and 27 C, with the corner's process and this sample's
+mismatch. The flip point with the code found is then taken at the corner's
+own supply and temperature from one deck of two cycles, at -0.5 and +0.5 mV,
+in which the rings run past DONE until the loop counter raises FORCE. It is
+where the lead of ring P over ring N at LOOP edge NMAX, the loop of a forced
+decision, crosses zero, interpolated linearly between the two inputs. A flip
+outside them takes a second deck 0.1 mV either side of the point
+extrapolated from the first. after_mv is the flip point's magnitude.
 
-The mutex that takes the forced decision has a balance of its own, which
-puts the forced threshold of the nominal core 0.025 mV from the balance of
-the loops (threshold bench), so the lead's zero and the decisions' flip can
-differ by that much.
+The lead's zero is not exactly the decisions' flip. On the front end the
+lead at LOOP edge NMAX grows faster within about 0.05 mV of its zero than
+further out, so a line through two inputs either side of it is pulled
+towards their midpoint, by 0.04 mV on one typ sample with the inputs at
++-0.5 mV. And a forced decision needs ring P a little ahead to decide 1, so
+the decisions flip 0.02 to 0.045 mV above the lead's zero (one sample at
+each corner, swept in steps of 0.01 mV), where the nominal core's forced
+decision in the threshold bench's rig flips 0.025 mV above it.
 
 With bisect = 1 (signoff sim ... offset --at bisect=1) the flip point is also
-bisected on the decisions to 0.1 mV, as it was before the lead was read, and
-both figures are printed.
+bisected on the decisions to 0.1 mV, one deck a decision, and both figures
+are printed.
 """
 
 import math

@@ -183,6 +183,7 @@ def test_free_deck_adds_its_devices_after_the_front_end(tmp_path):
     assert "tran 0.1n 595.5n 0 2n" in lines
     assert lines.index("print @n.xcmp.xcore.x6.nsg13_lv_nmos[delvto]") < lines.index("tran 0.1n 595.5n 0 2n")
     assert "wrdata lead_1.txt v(en) v(loop) v(force) v(pt) v(nt)" in lines
+    assert lines.index("rusage time") == lines.index("tran 0.1n 595.5n 0 2n") + 1
     assert not [line for line in lines if "numdgt" in line]
 
 
