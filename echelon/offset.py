@@ -15,10 +15,11 @@ The lead's zero is not exactly the decisions' flip. On the front end the
 lead at LOOP edge NMAX grows faster within about 0.05 mV of its zero than
 further out, so a line through two inputs either side of it is pulled
 towards their midpoint, by 0.04 mV on one typ sample with the inputs at
-+-0.5 mV. And a forced decision needs ring P a little ahead to decide 1, so
++-0.5 mV. And a forced decision needs ring P ahead at that edge, by 15 to
+25 ps at typ and fast_hot and 50 to 60 ps at slow_cold, before it decides 1, so
 the decisions flip 0.02 to 0.045 mV above the lead's zero (one sample at
-each corner, swept in steps of 0.01 mV), where the nominal core's forced
-decision in the threshold bench's rig flips 0.025 mV above it.
+each corner, swept in steps of 0.01 mV). The nominal core's forced decision
+in the threshold bench's rig flips 0.025 mV above its lead's zero.
 
 With bisect = 1 (signoff sim ... offset --at bisect=1) the flip point is also
 bisected on the decisions to 0.1 mV, one deck a decision, and both figures
