@@ -4,7 +4,7 @@ The offset adds to the input, so the decision flips where the input equals
 minus the offset. The search runs on the whole comparator's first decisions
 at the tester's 1.2 V and 27 C, with the corner's process and this sample's
 mismatch. The flip point with the code found is then taken at the corner's
-own supply and temperature from one deck of two cycles, at -0.5 and +0.5 mV,
+own supply and temperature from one deck of two cycles, at -0.7 and +0.7 mV,
 in which the rings run past DONE until the loop counter raises FORCE. It is
 where the lead of ring P over ring N at LOOP edge NMAX, the loop of a forced
 decision, crosses zero, interpolated linearly between the two inputs. A flip
@@ -35,7 +35,7 @@ from echelon import bench, frontend, ngspice
 from echelon.trim import MIDPOINT
 
 STEP_MV = 1.33
-INPUTS_MV = (-0.5, 0.5)
+INPUTS_MV = (-0.7, 0.7)
 AROUND_MV = 0.1
 SPANS_MV = (0.8, 1.6, 8.0)
 RESOLUTION_MV = 0.1

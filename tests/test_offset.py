@@ -206,18 +206,22 @@ def test_a_second_deck_is_run_around_a_flip_outside_the_first(monkeypatch, capsy
 
 def test_a_flip_between_the_decks_takes_an_input_of_each(monkeypatch):
     # the second deck lands both inputs beyond the flip, the nearer first-deck input is below it
+    near = offset.INPUTS_MV[1]
+
+    def first(value):
+        return 0.1 * (value - near - 0.08) - 0.01
+
+    def second(value):
+        return 0.5 * (value - near - 0.05)
+
     def leads(run, folder, name, inputs_v, trim_code):
-        inputs_mv = [value * 1e3 for value in inputs_v]
-        if name == "lead_1":
-            return inputs_v, [0.1 * (value - 0.58) - 0.01 for value in inputs_mv], None
-        return inputs_v, [0.5 * (value - 0.55) for value in inputs_mv], None
+        return inputs_v, [(first if name == "lead_1" else second)(value * 1e3) for value in inputs_v], None
 
     monkeypatch.setattr(frontend, "leads", leads)
     flip = offset.lead_flip({}, "folder", 30, frontend.Draws())
-    low, high = offset.INPUTS_MV[1], 0.68 - offset.AROUND_MV
-    lead_low, lead_high = 0.1 * (low - 0.58) - 0.01, 0.5 * (high - 0.55)
-    assert lead_low < 0 < lead_high
-    assert flip == pytest.approx(low - lead_low * (high - low) / (lead_high - lead_low))
+    high = near + 0.18 - offset.AROUND_MV
+    assert first(near) < 0 < second(high)
+    assert flip == pytest.approx(near - first(near) * (high - near) / (second(high) - first(near)))
 
 
 def test_one_deck_where_the_flip_lies_between_its_inputs(monkeypatch):
