@@ -156,7 +156,7 @@ Where a shared cell or the schematic treats the twins differently, the wiring is
 
 The area, DRC, LVS and wiring figures come from `signoff run signoff/vco_comparator.toml --only drc,lvs,pex -j 2` on this drawing. Each twin figure is the sum of every capacitance on the net in the vco_decide netlist extracted by that run, to ground and to other nets, and so includes the Metal1 and poly of the kit's pins. plate / nlate is the widest pair, at 0.51 %.
 
-Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the comparator bench on them to 120 ns and 0 errors. The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the comparator bench sees the wrong decision.
+Every bench of signoff/echelon_eye.toml simulates the extracted vco_core and vco_decide in place of their schematics, and neither schematic carries estimated wire loads. signoff/vco_comparator.toml, of kind analog, checks DRC, LVS and extraction of both cells and holds the short comparator bench (bench/comparator_short.sp) on them to 120 ns and 0 errors. That bench runs seven of the long bench's enables on the same rig (bench/include/comparator.sp): +-0.75 V, each followed by 0.78 mV of the other sign, +0.75 V followed by +0.78 mV, and 0 V (forced). The planted swapped-flop fault changes the schematic and the drawing alike, so that LVS still matches and the short bench sees the wrong decisions.
 
 ## Pins
 
@@ -290,6 +290,8 @@ The tools come with the machine image: ngspice 45, xschem, KLayout with its Pyth
 Convert the eight DC levels at the typical corner on transistors, printing each level's code and its error against the ideal code:
 
     make setup demo
+
+The levels run in four decks of two side by side, and each deck's codes are printed as it ends. On four free cores this takes about 12 minutes after the build.
 
 Set up and pass the tests (the Python and RTL tests, then `signoff run` on each configuration in `signoff/`, side by side):
 
