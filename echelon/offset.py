@@ -12,14 +12,15 @@ outside them takes a second deck 0.1 mV either side of the point
 extrapolated from the first. after_mv is the flip point's magnitude.
 
 The lead's zero is not exactly the decisions' flip. On the front end the
-lead at LOOP edge NMAX grows faster within about 0.05 mV of its zero than
+lead at LOOP edge NMAX grows faster within about 0.1 mV of its zero than
 further out, so a line through two inputs either side of it is pulled
-towards their midpoint, by 0.04 mV on one typ sample with the inputs at
-+-0.5 mV. And a forced decision needs ring P ahead at that edge, by 15 to
-25 ps at typ and fast_hot and 50 to 60 ps at slow_cold, before it decides 1, so
-the decisions flip 0.02 to 0.045 mV above the lead's zero (one sample at
-each corner, swept in steps of 0.01 mV). The nominal core's forced decision
-in the threshold bench's rig flips 0.025 mV above its lead's zero.
+towards their midpoint, by up to 0.035 mV on the four samples whose zero was
+also found from inputs within 0.2 mV of it. And a forced decision needs ring
+P ahead at that edge, by 15 to 25 ps at typ and fast_hot and 50 to 60 ps at
+slow_cold, before it decides 1, so the decisions flip 0.02 to 0.045 mV above
+the lead's zero (one sample at each corner, swept in steps of 0.01 mV). The
+nominal core's forced decision in the threshold bench's rig flips 0.025 mV
+above its lead's zero.
 
 With bisect = 1 (signoff sim ... offset --at bisect=1) the flip point is also
 bisected on the decisions to 0.1 mV, one deck a decision, and both figures
