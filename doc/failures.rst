@@ -664,3 +664,14 @@ Forced threshold off the loop balance with NMAX 4
    to 0.008 mV and lead_growth to about 0.08. With NMAX 6 lead_growth was
    0.59 at slow_cold and 0.75 at typ, but a convert deck saved only 4 % of
    its Newton iterations. NMAX stays at 8 until that lead is found.
+
+Smooth clock edge saved nothing
+   A one-level convert deck at typ (code 450, nominal) spent about a third
+   of its timepoints within 1.5 ns of a clock edge, 44 a clock edge. A
+   clock from a smooth source (a tanh of a sine, 50 % duty, no
+   breakpoints) in place of the pulse gave the same code with 58,155
+   Newton iterations against 52,698, so the pulse's corners were not the
+   cost. The same deck without the bench's clock buffer, the pulse driving
+   the logic's bridge directly, took 44,315. CLK reaches only that bridge,
+   so the converter rig now has no clock buffer (the power bench, whose
+   logic is on transistors, keeps its own).

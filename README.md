@@ -66,7 +66,26 @@ The threshold bench runs the nominal extracted core with the rings free at 0.1 m
 
 The plot shows the lead of ring P at each loop from that run, 0.1 mV above and below the forced threshold. It grows by a steady step every loop on both sides at every corner, so the rings do not pull into lock near balance. The step is larger above the threshold than below it (lead_growth 1.25 and 0.75 at typ), because the forced threshold (0.023 mV) lies about 0.025 mV above the balance of the loops (-0.0025 mV at typ).
 
-The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point of the first decision is bisected to 0.1 mV at the corner's own supply and temperature, and after_mv is the largest offset that the bracket allows. The offset drifts little between 27 C and the corners, because the loops now carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
+The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point is taken at the corner's own supply and temperature from one front-end deck of two cycles, at -0.7 and +0.7 mV, in which the rings run past DONE until the loop counter raises FORCE (a copy of the RUN gate takes FORCE in place of DONE, and the counter's DONE input is held low). The flip point is where the lead of ring P at LOOP edge NMAX, the loop of a forced decision, crosses zero, interpolated linearly between the two inputs, and after_mv is its magnitude. A zero outside the two inputs takes a second deck 0.1 mV either side of the point extrapolated from the first. The offset drifts little between 27 C and the corners, because the loops carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
+
+Until the CI run at 817b165 the flip point was bisected on the decisions to 0.1 mV, six decks a sample, and after_mv was the far edge of the bracket. `make offset-compare` still runs that bisection beside the lead (`signoff sim ... offset --at bisect=1`, 4 samples a corner), and `scripts/offset_table.py` tabulates both. Its run on commit f4ea304 (extracted comparator) gave:
+
+| Corner | Sample | Trim code | Bisected bracket (mV) | Bisected after_mv | Lead flip (mV) | Lead after_mv | Lead decks (CPU s) | Bisection decks (CPU s) |
+|---|---|---|---|---|---|---|---|---|
+| typ | 1 | 32 | -0.3 to -0.2 | 0.3 | -0.3058 | 0.3058 | 1 (76) | 6 (140) |
+| typ | 2 | 31 | +0.5 to +0.6 | 0.6 | +0.5325 | 0.5325 | 1 (73) | 6 (147) |
+| typ | 3 | 31 | -0.2 to -0.1 | 0.2 | -0.1398 | 0.1398 | 1 (74) | 6 (142) |
+| typ | 4 | 31 | -0.2 to -0.1 | 0.2 | -0.1902 | 0.1902 | 1 (69) | 6 (165) |
+| slow_cold | 1 | 32 | -0.3 to -0.2 | 0.3 | -0.3170 | 0.3170 | 1 (75) | 6 (170) |
+| slow_cold | 2 | 32 | -0.7 to -0.6 | 0.7 | -0.7144 | 0.7144 | 2 (145) | 6 (176) |
+| slow_cold | 3 | 31 | +0.1 to +0.2 | 0.2 | +0.1054 | 0.1054 | 1 (84) | 6 (170) |
+| slow_cold | 4 | 31 | -0.2 to -0.1 | 0.2 | -0.1860 | 0.1860 | 1 (78) | 6 (179) |
+| fast_hot | 1 | 32 | -0.6 to -0.5 | 0.6 | -0.6074 | 0.6074 | 1 (78) | 6 (182) |
+| fast_hot | 2 | 31 | +0.4 to +0.5 | 0.5 | +0.4108 | 0.4108 | 1 (76) | 6 (153) |
+| fast_hot | 3 | 31 | -0.6 to -0.5 | 0.6 | -0.5481 | 0.5481 | 1 (73) | 6 (151) |
+| fast_hot | 4 | 31 | -0.2 to -0.1 | 0.2 | -0.2138 | 0.2138 | 1 (72) | 6 (149) |
+
+The trim codes and brackets are those of the earlier runs. Seven lead flips lie inside their brackets, and five lie 0.002 to 0.017 mV below a negative bracket. The lead's zero is not exactly the decisions' flip, for two reasons. A forced decision needs ring P a little ahead at LOOP edge NMAX to decide 1, so the decisions flip 0.02 to 0.045 mV above the lead's zero (sample 1 at each corner, swept in steps of 0.01 mV), as the nominal core's forced decision flips 0.025 mV above the loops' balance in the threshold bench. And on the front end the lead grows faster within about 0.1 mV of its zero than further out, so a line through inputs at +-0.7 mV lands 0.035 mV below to 0.015 mV above the zero found from inputs within 0.2 mV. A negative flip therefore reads slightly high and a positive one up to about 0.07 mV low against the decisions, so after_mv is no longer an upper bound as the bracket's far edge was. The lead decks took 974 CPU-seconds for the 12 samples against 1,924 for the bisection.
 
 The ring_offset row is met on every sample at every corner. Each stage edge carries its own starve device's mismatch, so the first rising tap edge, which follows four stage delays and two inverters from RUN, saw another offset than the loops (up to 2.6 mV in the CI run at 058f49a). Each detector flop is now held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, which averages fourteen stage edges. A detector armed that way alone decided trials of some tens of mV with the wrong sign, because the lead at the second edge can then exceed half a loop and the flop then reads the other ring's previous edge. Its data is therefore the other ring's late flag, a NAND of that ring's tap and its arming flop, so a ring that finds the other not yet armed fires for itself (doc/failures.rst, comparator core). Both the armed edge and the late flag are drawn in vco_decide.
 
