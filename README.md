@@ -316,7 +316,7 @@ Set up and pass the tests (the Python and RTL tests, then `signoff run` on each 
 
     make setup test
 
-`make crossings`, `make duty`, `make comparator-table`, `make corner-levels` and `make check-model` are the runs outside CI (the last also serves the planted array fault). `python3 scripts/lead_plot.py OUT.png RUNS` plots the rings' lead against loop count from the threshold bench's run folders. `python3 scripts/datasheet_plots.py doc/plots --model RUN --offsets VALUES --comparator TABLE` remakes the datasheet plots from their runs; it needs matplotlib, which `make setup` installs. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced. doc/datasheet.md is the datasheet.
+`make crossings`, `make duty`, `make comparator-table`, `make corner-levels`, `make offset-compare` and `make check-model` are the runs outside CI (the last also serves the planted array fault). `python3 scripts/lead_plot.py OUT.png RUNS` plots the rings' lead against loop count from the threshold bench's run folders. `python3 scripts/datasheet_plots.py doc/plots --model RUN --offsets VALUES --comparator TABLE` remakes the datasheet plots from their runs; it needs matplotlib, which `make setup` installs. All the Python packages named by the specification (numpy, scipy) are served, and none is replaced. doc/datasheet.md is the datasheet.
 
 ## Layout of the repository
 
