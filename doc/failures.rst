@@ -675,3 +675,19 @@ Smooth clock edge saved nothing
    the logic's bridge directly, took 44,315. CLK reaches only that bridge,
    so the converter rig now has no clock buffer (the power bench, whose
    logic is on transistors, keeps its own).
+
+Whole run at 58 minutes, still over its budget
+   The clean-clone CI run at 984aa61 took 58 minutes on 8 cores and 414
+   CPU-minutes, against 92 minutes and 643 at 817b165, with every figure
+   the same except offset_after_trim, now from the rings' lead. The static
+   and convert levels ran in decks of two from reset side by side, the
+   converter rig lost its clock buffer (a sixth of a conversion's Newton
+   iterations), the after-trim offset took one or two lead decks in place
+   of six bisection decks, and the swapped-flop fault and the analog
+   configuration ran a seven-enable comparator bench. The 32 transistor
+   conversions of the static and convert benches still take about 166
+   CPU-minutes, the offset bench about 102 and the model about 49, so the
+   run misses 30 minutes and 200 CPU-minutes, and on 2 cores it would take
+   at least 207 minutes. A conversion costs its 900 MOS devices at every
+   Newton iteration, and 41 % of its timepoints fall while the rings run.
+   Open.

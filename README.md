@@ -18,7 +18,7 @@ The comparator is an eye-opening VCO comparator. An NMOS input pair on the DAC t
 
 ## Results
 
-The figures below were read from one `.ci/run` in a clean clone at commit 817b165, with an empty HOME, which ended `SIGNOFF PASS` for both configurations (exit 0) after 92 minutes on 8 cores. That commit is the first with the drawn vco_decide and the armed detector with late flags, so every comparator figure differs from the earlier runs. Every transistor bench simulates the extracted vco_core and vco_decide (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. signoff/pending holds only ci_time, which no configuration judges.
+The figures below were read from one `.ci/run` in a clean clone at commit 984aa61, with an empty HOME and shared/ beside the clone, which ended `SIGNOFF PASS` for both configurations (exit 0) after 58 minutes on 8 cores. Its circuits are those of the run at 817b165 (drawn vco_decide, armed detector with late flags), and every figure equals that run's to its printed digits except offset_after_trim, which is now taken from the rings' lead (see below), and the rows of the short comparator bench, which are new. Every transistor bench simulates the extracted vco_core and vco_decide (capacitance only) with the schematics of the other blocks. Offsets come from 12 fixed-seed mismatch samples at each corner and the model's rows from 8. The noise figures are estimates from .noise, since ngspice transient is noiseless. signoff/pending holds only ci_time, which no configuration judges.
 
 | Row | Limit | Figure | Run | From |
 |---|---|---|---|---|
@@ -26,8 +26,8 @@ The figures below were read from one `.ci/run` in a clean clone at commit 817b16
 | static_after_trim: 8 DC levels after the production trim, every corner | at most 2 LSB | 0 LSB at typ and slow_cold, 1 LSB at fast_hot (the lowest level, 5 for 4); trim code 32 at every corner; no LATE | static | extracted comparator |
 | comparator_time: longest decision incl. forced | at most 120 ns | 26.7 / 36.0 / 55.5 ns (fast_hot / typ / slow_cold) | comparator | extracted comparator |
 | comparator_correct: wrong or later than 90 ns | 0 | 0 at every corner, 31 enables each | comparator | extracted comparator |
-| offset_before_trim | within +-40 mV | -4.7 to +4.7 mV | offset | extracted comparator |
-| offset_after_trim | at most 1 mV | 0.7 mV at typ, 0.9 mV at slow_cold, 0.8 mV at fast_hot (worst of 12 samples) | offset | extracted comparator |
+| offset_before_trim | within +-40 mV | -4.655 to +4.655 mV | offset | extracted comparator |
+| offset_after_trim | at most 1 mV | 0.589 mV at typ, 0.813 mV at slow_cold, 0.725 mV at fast_hot (worst of 12 samples, lead at the forced loop; the bisected bracket's far edge gave 0.7 / 0.9 / 0.8 mV at 817b165) | offset | extracted comparator |
 | sndr: -0.5 dBFS coherent sine | at least 56 dB | worst of 8 samples 60.67 dB at typ, 60.60 at slow_cold, 60.59 at fast_hot | model | model |
 | inl | within +-1 LSB | 0.35 / 0.31 / 0.38 LSB worst at typ / slow_cold / fast_hot | model | model |
 | power at typ, 500 kS/s | at most 150 uW | 97.7 uW (VDD 91.1, VREFP 7.1, VREFN -0.5), first whole conversion period after reset | power, typ | extracted comparator, synthesised logic on transistors |
@@ -50,9 +50,10 @@ The project's own rows, from the same run:
 | dac_binary: bit 9 against bits 0 to 8 plus the dummy | within +-0.1 % | -0.0002 % worst (fast_hot) | cdac_char |
 | tracking_tau: largest tracking time constant over 0.2 V to 1.0 V | at most 50 ns | 11.0 ns at slow_cold, 3.6 ns at typ, 2.1 ns at fast_hot | switch_tau |
 | trim_step_low, trim_step_high: trim step from code 0 to 63 | 1.29 to 1.55 mV | 1.326 to 1.328 mV | trim_step |
-| vco_comparator: core_decision_time, core_errors | 120 ns, 0 | 26.7 / 36.0 / 55.5 ns, 0 errors at every corner | vco_comparator.toml |
+| comparator_short_correct: seven enables, wrong or later than 90 ns | 0 | 0 at every corner | comparator_short |
+| vco_comparator: core_decision_time, core_errors (short bench) | 120 ns, 0 | 26.68 / 36.02 / 55.51 ns, 0 errors at every corner (the 31-enable bench gave 26.68 / 36.03 / 55.51 ns at 8cd6c2f) | vco_comparator.toml |
 
-All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_correct, a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch, which opens stage 2 of both rings, since they are one cell) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench, and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) fail the model's rows in `make check-model`, its own check.
+All four planted faults were caught in that run: the decision gate wired to the N-side detector flop (tests/faults/vco_decide_swapped_flop.patch) fails comparator_short_correct (6 wrong decisions of 7 at every corner), a ring stage left unwired in the layout script (tests/faults/vco_core_open_stage.patch, which opens stage 2 of both rings, since they are one cell) fails lvs, the SAR register keeping a rejected trial bit (tests/faults/sar_keeps_trial_bit.patch) fails logic_bench, and bits 7 and 8 swapped in the array (tests/faults/cdac_bits_swapped.patch) fail the model's rows in `make check-model`, its own check.
 
 The threshold bench runs the nominal extracted core with the rings free at 0.1 mV either side of the forced threshold and at 2 mV. Its lead a loop per millivolt, over the loop period, is held within a factor of 1.7 over the corners:
 
@@ -106,26 +107,36 @@ The comparator enables at +-0.2, +-0.4 and +-0.75 V, each followed once by +-0.7
 
 ### CI time
 
-The benches of the CI runs at 134aa9d and 817b165, with the time each took on one core while the others ran beside it (ngspice's own elapsed time summed over a bench's decks, or for the model, noise, threshold and flow the time spans of their run folders added up):
+The whole run at 984aa61 took 57 minutes 49 seconds on 8 cores and used 414 CPU-minutes (user 24,733 s and system 118 s of `.ci/run` and every process under it, from `/usr/bin/time`), against 92 minutes and 643 CPU-minutes at 817b165. On a machine with 2 cores the same work would take at least 207 minutes, past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes is not met, so ci_time stays in signoff/pending.
 
-| Bench | Runs at 817b165 | 134aa9d (min) | 817b165 (min) |
+| Bench | Runs at 984aa61 | CPU-minutes at 984aa61 | 817b165 (elapsed minutes) |
 |---|---|---|---|
-| offset | 36 samples, each a search of six or seven decks and a bisection of six | 129 | 228 |
-| static | 3 corners, a search, one 16.4 us transient and the model on the eight levels each | 106 | 187 |
-| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 40 | 74 |
-| convert | 1, two 8.4 us transients of four levels side by side, each from reset | 36 | 62 |
+| static | 3 corners, a search, four 4.4 us decks of two levels side by side, and the model on the eight levels | 128 | 187 |
+| offset | 36 samples, each a search of six or seven decks and one or two lead decks | about 102 | 228 |
+| model | 24 runs (8 samples a corner), each a characterisation and three model runs | 49 | 74 |
+| convert | 1, four 4.4 us decks of two levels side by side | about 38 | 62 |
 | power | 1, 2.6 us with the synthesised logic on transistors | 25 | 36 |
-| threshold | 3 corners, the forced-threshold bisection and the free rings | 13 | 21 |
-| comparator | 3 corners, 3.4 us (134aa9d) and 3.9 us (817b165) each | 6 | 18.5 |
-| noise | 3 corners | 8 | 13 |
-| flow, logic | 1 each | 1.2 | 1.3 |
-| cdac_char, switch_tau, trim_step | 9 | under 1 | under 1 |
-| planted faults of echelon_eye.toml | comparator at 3 corners, the logic bench, the model on 2 samples at typ with its clean copy | 4.5 (wall) | 10.2 (wall) |
-| vco_comparator.toml | DRC, LVS, extraction, the comparator at 3 corners and the layout fault | about 6 (wall) | about 15 (wall) |
+| threshold | 3 corners | 15 | 21 |
+| comparator | 3 corners, 31 enables | 11 | 18.5 |
+| noise | 3 corners | 10 | 13 |
+| comparator_short | 3 corners, 7 enables | 3 | new |
+| swapped-flop fault | comparator_short at 3 corners | 3 | about 30 (the 31-enable bench) |
+| flow, logic, cdac_char, switch_tau, trim_step | 1, 1 and 9 | about 2 | about 2 |
+| the rest | build, pytest, vco_comparator.toml (DRC, LVS, extraction, comparator_short at 3 corners, layout fault), the logic and array faults | about 28 | |
 
-The whole run at 817b165 took 92 minutes on 8 cores and used 643 CPU-minutes (user and system time of `.ci/run` and every process under it, from `/usr/bin/time`), against 51 minutes and 365 CPU-minutes at 134aa9d. For its first 11 minutes a 2-core offset run outside CI shared the machine. Every transistor bench now simulates the extracted vco_decide, and the model's mean loop count a conversion rose from 3.3 to 11.3 to 14.3 to 18.3, so the rings run longer in every trial; how much of the rise each of these causes was not measured. The longest single run is the static bench's 16.4 us transient, about 55 minutes a corner. On a machine with 2 cores the same work would take about 322 minutes, far past the 120 minutes at which a run does not land, and the target of 30 minutes on 8 cores and 200 CPU-minutes in all is not met, so ci_time stays in signoff/pending.
+The CPU time of each process was read from /proc every 2 s from minute 20 of the run to its end; a process gone before then is not in that record. The static, model, power, threshold, comparator, noise and short-bench figures are read that way, and the static bench's six search decks a corner are added at 0.35 CPU-minutes each. For the convert bench, which ended at minute 23, the CPU-minutes are its decks' elapsed time (91.4 minutes) times the ratio of CPU to elapsed time of the static bench's level decks, which ran beside them (116.2 of 280.0 minutes). For the offset bench, 191 of its 256 decks were read (76.3 CPU-minutes), and the other 65 are counted at the same mean. The rest is the remainder of the whole. The column for 817b165 holds ngspice's elapsed time summed over a bench's decks, as the README of that run gave it, which counts time spent waiting for a core.
 
-At 134aa9d an offset deck took 8 to 25 s, and almost all of it went to loading the matrix of about 1,900 equations, in which the PSP evaluation dominates. A looser tolerance moved the offsets and stopped the convert and comparator transients, and a static bench split into two decks of four levels stopped at slow_cold, so both were dropped (doc/failures.rst, section CI time).
+What changed, each with its figures before and after on the same corner and sample:
+
+| Change | Before | After |
+|---|---|---|
+| static levels in four decks of two from reset, side by side, in place of one 16.4 us deck | one deck of about 55 minutes a corner | decks of about 23 minutes on the clock each in CI; codes, trim codes, LATE and the model's codes the same at every corner |
+| convert levels in four decks of two in place of two of four | two decks of about 31 minutes | decks of about 23 minutes on the clock each in CI; all eight codes exact, as before |
+| no bench buffer on CLK in the converter rig, whose clock reaches only the logic's bridge | one conversion at typ (code 4, nominal, from reset, 2.4 us): 294 CPU-s, 9,898 accepted and 3,700 rejected timepoints, 50,840 Newton iterations | 258 CPU-s, 8,316 and 3,098 timepoints, 42,462 iterations, the same code (both decks run side by side with `.options acct`) |
+| offset after trim from the rings' lead in one or two decks in place of a six-deck bisection | 12 samples: 1,924 s of bisection decks | 974 s of lead decks (table under Results) |
+| short comparator bench for the swapped-flop fault and vco_comparator.toml | 244 to 322 CPU-s a corner (31 enables) | 61 to 76 CPU-s a corner (7 enables), the same decision_ns to 0.01 ns |
+
+The longest single run is now the power bench's 2.6 us transient with the logic on transistors (40 minutes on the clock in CI, 25 CPU-minutes). NMAX = 4 was tried and taken back out, because lead_growth fell to 0.43 at slow_cold (doc/failures.rst, section CI time). A looser tolerance moved the offsets and stopped the convert and comparator transients, so every bench keeps reltol at 1e-4.
 
 ## Comparator layout
 

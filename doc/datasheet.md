@@ -78,7 +78,7 @@ The trim shift is (TRIM - 31.5) x s with s = 1.33 mV, which covers +-42 mV. The 
 
 ## Performance
 
-The figures below come from one CI run in a clean clone at commit 817b165 on 25 December 2026, which ended SIGNOFF PASS for both configurations. Transistor figures simulate the extracted comparator (vco_core and vco_decide, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
+The figures below come from one CI run in a clean clone at commit 984aa61 on 25 December 2026, which ended SIGNOFF PASS for both configurations and printed the same figures as the run at 817b165 except the offset after trim, whose flip point is now taken from the rings' lead at the forced loop. Transistor figures simulate the extracted comparator (vco_core and vco_decide, capacitance only) with the schematics of every other block; model figures come from the real-number model on parameters that the model bench characterised from those blocks at the same corner and sample. Mismatch rows use fixed-seed samples (12 a corner for the offset, 8 for the model). Corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 85 C).
 
 | Row | Limit | At typ | Worst | Run | From |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The figures below come from one CI run in a clean clone at commit 817b165 on 25 
 | Comparator decision incl. forced, +-0.78 mV | 120 ns | 36.0 ns | 55.5 ns (slow_cold) | CI | transistors, extracted comparator |
 | Comparator wrong or late decisions | 0 | 0 | 0 | CI | transistors, extracted comparator |
 | Offset before trim | +-40 mV | -4.7 to +4.7 mV | -4.7 to +4.7 mV | CI | transistors, extracted comparator |
-| Offset after trim | 1 mV | 0.7 mV | 0.9 mV (slow_cold) | CI | transistors, extracted comparator |
+| Offset after trim | 1 mV | 0.59 mV | 0.81 mV (slow_cold) | CI, flip point from the rings' lead | transistors, extracted comparator |
 | SNDR, -0.5 dBFS, 30.6 kHz | at least 56 dB | 60.67 dB | 60.59 dB (fast_hot) | CI | model |
 | INL | +-1 LSB | 0.35 LSB | 0.38 LSB (fast_hot) | CI | model |
 | DNL | | 0.44 LSB | 0.44 LSB (typ) | CI | model |
@@ -110,7 +110,7 @@ Of the 97.7 uW at typ, the comparator's bias takes 52.9 uW, because it stays on 
 
 ## Curves
 
-The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at 817b165, and from `make comparator-table` on the same commit, and by `scripts/lead_plot.py` from the threshold bench of that CI run.
+The plots are made by `scripts/datasheet_plots.py` from the model bench's records at typ (sample 1) and the offset rows of the CI run at 817b165 (after trim, the far edge of each bisected bracket), and from `make comparator-table` on the same commit, and by `scripts/lead_plot.py` from the threshold bench of that CI run.
 
 ![model spectrum](plots/model_spectrum.png)
 
