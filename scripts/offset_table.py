@@ -2,9 +2,10 @@
 
 usage: python3 scripts/offset_table.py RUNS
 RUNS is the offset folder of `signoff sim signoff/echelon_eye.toml offset
---at bisect=1` (make offset-compare), with one folder a sample. The CPU
-seconds are ngspice's total analysis time summed over each method's decks:
-search_*, lead_* and bisect_*.
+--at bisect=1` (make offset-compare), with one folder a sample. The seconds
+are ngspice's total analysis time summed over each method's decks (search_*,
+lead_* and bisect_*), which is elapsed time, so decks that shared a core
+read longer.
 """
 
 import math
@@ -22,7 +23,7 @@ SAMPLE = re.compile(r"^\*\s+(\S+)\s.*\bsample\s+(\d+)\s*$")
 ANALYSIS = re.compile(r"(?m)^Total analysis time \(seconds\) = (" + ngspice.NUMBER + r")\s*$")
 
 
-def cpu_seconds(folder, method):
+def analysis_seconds(folder, method):
     """Analysis time summed over a method's decks; a deck without exactly one time fails."""
     decks = sorted(Path(folder).glob(f"{method}_*.sp"))
     total = 0.0
@@ -36,7 +37,7 @@ def cpu_seconds(folder, method):
 
 
 def sample_row(folder):
-    """Corner, sample, the figures and each method's CPU seconds and deck count of one sample's folder."""
+    """Corner, sample, the figures and each method's analysis seconds and deck count of one sample's folder."""
     folder = Path(folder)
     header = (folder / "header.spice").read_text().splitlines()
     match = SAMPLE.match(header[0]) if header else None
@@ -49,7 +50,7 @@ def sample_row(folder):
     low = figures.get("after_low_mv", -math.inf)
     high = figures.get("after_high_mv", math.inf)
     return {"corner": match[1], "sample": int(match[2]), **figures, "after_low_mv": low, "after_high_mv": high,
-            **{method: cpu_seconds(folder, method) for method in METHODS}}
+            **{method: analysis_seconds(folder, method) for method in METHODS}}
 
 
 def inside(row):
@@ -63,11 +64,11 @@ def table(rows):
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     order = {corner: index for index, corner in enumerate(CORNERS)}
     for row in sorted(rows, key=lambda row: (order.get(row["corner"], len(order)), row["sample"])):
-        cpu = [f"{row[method][0]:.0f} ({row[method][1]})" for method in METHODS]
+        seconds = [f"{row[method][0]:.0f} ({row[method][1]})" for method in METHODS]
         lines.append(f"| {row['corner']} | {row['sample']} | {row['trim_code']:.0f} | "
                      f"{row['after_low_mv']:+.1f} to {row['after_high_mv']:+.1f} | {row['bisect_after_mv']:.1f} | "
                      f"{row['flip_mv']:+.4f} | {row['after_mv']:.4f} | {'yes' if inside(row) else 'no'} | "
-                     + " | ".join(cpu) + " |")
+                     + " | ".join(seconds) + " |")
     totals = [sum(row[method][0] for row in rows) for method in METHODS]
     lines.append(f"| all | {len(rows)} | | | | | | {sum(inside(row) for row in rows)} of {len(rows)} | "
                  + " | ".join(f"{total:.0f}" for total in totals) + " |")

@@ -265,7 +265,7 @@ def offset_table():
     return module
 
 
-def test_table_rows_and_cpu_seconds_per_method():
+def test_table_rows_and_analysis_seconds_per_method():
     table = offset_table()
     rows = {row["corner"]: row for row in map(table.sample_row, sorted((CASES / "runs").iterdir()))}
     assert rows["typ"]["sample"] == 2 and rows["typ"]["trim_code"] == 31

@@ -71,7 +71,7 @@ The offset before trim is the code that the search finds at 1.2 V and 27 C, time
 
 Until the CI run at 817b165 the flip point was bisected on the decisions to 0.1 mV, six decks a sample, and after_mv was the far edge of the bracket. `make offset-compare` still runs that bisection beside the lead (`signoff sim ... offset --at bisect=1`, 4 samples a corner), and `scripts/offset_table.py` tabulates both. Its run on commit f4ea304 (extracted comparator) gave:
 
-| Corner | Sample | Trim code | Bisected bracket (mV) | Bisected after_mv | Lead flip (mV) | Lead after_mv | Lead decks (CPU s) | Bisection decks (CPU s) |
+| Corner | Sample | Trim code | Bisected bracket (mV) | Bisected after_mv | Lead flip (mV) | Lead after_mv | Lead decks (s) | Bisection decks (s) |
 |---|---|---|---|---|---|---|---|---|
 | typ | 1 | 32 | -0.3 to -0.2 | 0.3 | -0.3058 | 0.3058 | 1 (76) | 6 (140) |
 | typ | 2 | 31 | +0.5 to +0.6 | 0.6 | +0.5325 | 0.5325 | 1 (73) | 6 (147) |
@@ -86,7 +86,7 @@ Until the CI run at 817b165 the flip point was bisected on the decisions to 0.1 
 | fast_hot | 3 | 31 | -0.6 to -0.5 | 0.6 | -0.5481 | 0.5481 | 1 (73) | 6 (151) |
 | fast_hot | 4 | 31 | -0.2 to -0.1 | 0.2 | -0.2138 | 0.2138 | 1 (72) | 6 (149) |
 
-The trim codes and brackets are those of the earlier runs. Seven lead flips lie inside their brackets, and five lie 0.002 to 0.017 mV below a negative bracket. The lead's zero is not exactly the decisions' flip, for two reasons. A forced decision needs ring P a little ahead at LOOP edge NMAX to decide 1, so the decisions flip 0.02 to 0.045 mV above the lead's zero (sample 1 at each corner, swept in steps of 0.01 mV), as the nominal core's forced decision flips 0.025 mV above the loops' balance in the threshold bench. And on the front end the lead grows faster within about 0.1 mV of its zero than further out, so a line through inputs at +-0.7 mV lands 0.035 mV below to 0.015 mV above the zero found from inputs within 0.2 mV. A negative flip therefore reads slightly high and a positive one up to about 0.07 mV low against the decisions, so after_mv is no longer an upper bound as the bracket's far edge was. The lead decks took 974 CPU-seconds for the 12 samples against 1,924 for the bisection.
+The trim codes and brackets are those of the earlier runs. Seven lead flips lie inside their brackets, and five lie 0.002 to 0.017 mV below a negative bracket. The lead's zero is not exactly the decisions' flip, for two reasons. A forced decision needs ring P a little ahead at LOOP edge NMAX to decide 1, so the decisions flip 0.02 to 0.045 mV above the lead's zero (sample 1 at each corner, swept in steps of 0.01 mV), as the nominal core's forced decision flips 0.025 mV above the loops' balance in the threshold bench. And on the front end the lead grows faster within about 0.1 mV of its zero than further out, so a line through inputs at +-0.7 mV lands 0.035 mV below to 0.015 mV above the zero found from inputs within 0.2 mV. A negative flip therefore reads slightly high and a positive one up to about 0.07 mV low against the decisions, so after_mv is no longer an upper bound as the bracket's far edge was. The lead decks took 974 s of ngspice's analysis time for the 12 samples against 1,924 s for the bisection decks of the same run (elapsed time, three runs side by side).
 
 The ring_offset row is met on every sample at every corner. Each stage edge carries its own starve device's mismatch, so the first rising tap edge, which follows four stage delays and two inverters from RUN, saw another offset than the loops (up to 2.6 mV in the CI run at 058f49a). Each detector flop is now held in reset until its own ring's first falling tap edge, so the first edge that can decide is the second rising one, which averages fourteen stage edges. A detector armed that way alone decided trials of some tens of mV with the wrong sign, because the lead at the second edge can then exceed half a loop and the flop then reads the other ring's previous edge. Its data is therefore the other ring's late flag, a NAND of that ring's tap and its arming flop, so a ring that finds the other not yet armed fires for itself (doc/failures.rst, comparator core). Both the armed edge and the late flag are drawn in vco_decide.
 
@@ -134,7 +134,7 @@ What changed, each with its figures before and after on the same corner and samp
 | convert levels in four decks of two in place of two of four | two decks of about 31 minutes | decks of about 23 minutes on the clock each in CI; all eight codes exact, as before |
 | no bench buffer on CLK in the converter rig, whose clock reaches only the logic's bridge | one conversion at typ (code 4, nominal, from reset, 2.4 us): 294 CPU-s, 9,898 accepted and 3,700 rejected timepoints, 50,840 Newton iterations | 258 CPU-s, 8,316 and 3,098 timepoints, 42,462 iterations, the same code (both decks run side by side with `.options acct`) |
 | offset after trim from the rings' lead in one or two decks in place of a six-deck bisection | 12 samples: 1,924 s of bisection decks | 974 s of lead decks (table under Results) |
-| short comparator bench for the swapped-flop fault and vco_comparator.toml | 244 to 322 CPU-s a corner (31 enables) | 61 to 76 CPU-s a corner (7 enables), the same decision_ns to 0.01 ns |
+| short comparator bench for the swapped-flop fault and vco_comparator.toml | 244 to 322 s of ngspice analysis time a corner (31 enables) | 61 to 76 s a corner (7 enables), the same decision_ns to 0.01 ns |
 
 The longest single run is now the power bench's 2.6 us transient with the logic on transistors (40 minutes on the clock in CI, 25 CPU-minutes). NMAX = 4 was tried and taken back out, because lead_growth fell to 0.43 at slow_cold (doc/failures.rst, section CI time). A looser tolerance moved the offsets and stopped the convert and comparator transients, so every bench keeps reltol at 1e-4.
 
