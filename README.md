@@ -321,7 +321,7 @@ Convert the eight DC levels at the typical corner on transistors, printing each 
 
     make setup demo
 
-The levels run in four decks of two side by side, and each deck's codes are printed as it ends. The convert bench at typ took 12 minutes this way (`signoff sim` on commit 1541412, on an 8-core machine shared with other simulations), so the target needs four free cores for about that long.
+The levels run in four decks of two side by side, and each deck's codes are printed as it ends. `make demo` on a clean clone of commit 6e1e268 took 8.4 minutes on an otherwise idle 8-core machine, build included, and 33 CPU-minutes; every code was exact.
 
 Set up and pass the tests (the Python and RTL tests, then `signoff run` on each configuration in `signoff/`, side by side):
 
