@@ -99,7 +99,7 @@ comparator-table: all
 	$(PYTHON) scripts/comparator_table.py build/model_nominal/spec/model/typ build/comparator_table
 
 # once outside CI: the whole converter at TRIM 32 on eight levels apart from
-# the benches', at every corner, each level from reset in decks of four
+# the benches', at every corner, each level from reset in the convert bench's decks
 CORNER_LEVELS = --at c1=37 --at c2=222 --at c3=389 --at c4=511 --at c5=512 --at c6=641 --at c7=813 --at c8=986
 
 corner-levels: all

@@ -297,7 +297,7 @@ The run `signoff sim signoff/echelon_eye.toml logic flow` on the tree of this se
 
 ## Levels at every corner
 
-`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (two decks of four levels side by side, each from reset, extracted comparator). Its run on commit f1d1590, whose circuits are those of the CI run at 817b165 (drawn vco_decide with the armed detector), reached the end of every deck, each deck taking 24.5 to 27 minutes of one core, and gave the same codes as its earlier run on commit 15d97c0 with the unarmed detector:
+`make corner-levels` converts eight levels apart from the benches' at TRIM 32 at every corner, with the convert bench's decks (now four decks of two levels side by side, each from reset, extracted comparator; two decks of four at the time of the run below). Its run on commit f1d1590, whose circuits are those of the CI run at 817b165 (drawn vco_decide with the armed detector), reached the end of every deck, each deck taking 24.5 to 27 minutes of one core, and gave the same codes as its earlier run on commit 15d97c0 with the unarmed detector:
 
 | Level code | 37 | 222 | 389 | 511 | 512 | 641 | 813 | 986 |
 |---|---|---|---|---|---|---|---|---|
