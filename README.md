@@ -126,7 +126,7 @@ The whole run at 984aa61 took 57 minutes 49 seconds on 8 cores and used 414 CPU-
 
 The CPU time of each process was read from /proc every 2 s from minute 20 of the run to its end; a process gone before then is not in that record. The static, model, power, threshold, comparator, noise and short-bench figures are read that way, and the static bench's six search decks a corner are added at 0.35 CPU-minutes each. For the convert bench, which ended at minute 23, the CPU-minutes are its decks' elapsed time (91.4 minutes) times the ratio of CPU to elapsed time of the static bench's level decks, which ran beside them (116.2 of 280.0 minutes). For the offset bench, 191 of its 256 decks were read (76.3 CPU-minutes), and the other 65 are counted at the same mean. The rest is the remainder of the whole. The column for 817b165 holds ngspice's elapsed time summed over a bench's decks, as the README of that run gave it, which counts time spent waiting for a core.
 
-What changed, each with its figures before and after on the same corner and sample:
+What changed, each with its figures before and after on the same corner and sample. Every run simulates the extracted comparator with the other blocks as schematics. The deck figures come from runs outside CI on this machine: the conversion pair as two ngspice decks side by side, the offset figures from `make offset-compare`'s command on commit f4ea304, and the comparator decks from `signoff sim` on the long bench at 8cd6c2f and the short bench at 726af4d; the deck times of CI are those of the run at 984aa61.
 
 | Change | Before | After |
 |---|---|---|
