@@ -133,10 +133,12 @@ sigma      one conversion wrong at m  n      step wrong at m  search time
 
 The search error is s/2 + s/8 = 0.83 mV at s = 1.33 mV. The trim_step bench
 of the clean-clone run gave s = 1.326 to 1.328 mV at every corner, from the
-schematic. Against the 1 mV limit of offset_after_trim, 0.17 mV is left for
+schematic. This leaves 0.17 mV of the 1 mV limit of offset_after_trim for
 the error of the s/2 shift of TRIM_SEARCH and for the drift from the search
-condition to the operating corner. The offset bench measures the sum at
-every corner. At the largest step that the trim_step rows allow (1.55 mV)
+condition to the operating corner. The drift is not bounded to that, so a part
+whose search ended on a step decided within the margin can exceed 1 mV at a
+corner. The offset bench measures the sum with a noiseless search on its
+samples at every corner. At the largest step that the trim_step rows allow (1.55 mV)
 the search error becomes 0.97 mV, with n = 5 at 0.08 mV.
 
 The figures of this section are arithmetic on the binomial and normal

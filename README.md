@@ -67,7 +67,7 @@ The threshold bench runs the nominal extracted core with the rings free at 0.1 m
 
 The plot shows the lead of ring P at each loop from that run, 0.1 mV above and below the forced threshold. It grows by a steady step every loop on both sides at every corner, so the rings do not pull into lock near balance. The step is larger above the threshold than below it (lead_growth 1.25 and 0.75 at typ), because the forced threshold (0.023 mV) lies about 0.025 mV above the balance of the loops (-0.0025 mV at typ).
 
-The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point is taken at the corner's own supply and temperature from one front-end deck of two cycles, at -0.7 and +0.7 mV, in which the rings run past DONE until the loop counter raises FORCE (a copy of the RUN gate takes FORCE in place of DONE, and the counter's DONE input is held low). The flip point is where the lead of ring P at LOOP edge NMAX, the loop of a forced decision, crosses zero, interpolated linearly between the two inputs, and after_mv is its magnitude. A zero outside the two inputs takes a second deck 0.1 mV either side of the point extrapolated from the first. The offset drifts little between 27 C and the corners, because the loops carry the decisions near the threshold at every corner, and every sample is within 1 mV after trim.
+The offset before trim is the code that the search finds at 1.2 V and 27 C, times the nominal step, so it is known to one step (1.33 mV). After trim, the flip point is taken at the corner's own supply and temperature from one front-end deck of two cycles, at -0.7 and +0.7 mV, in which the rings run past DONE until the loop counter raises FORCE (a copy of the RUN gate takes FORCE in place of DONE, and the counter's DONE input is held low). The flip point is where the lead of ring P at LOOP edge NMAX, the loop of a forced decision, crosses zero, interpolated linearly between the two inputs, and after_mv is its magnitude. A zero outside the two inputs takes a second deck 0.1 mV either side of the point extrapolated from the first. Every sample of the offset bench is within 1 mV after trim at every corner. The drift of the offset from 1.2 V and 27 C to the corners is not measured apart.
 
 Until the CI run at 817b165 the flip point was bisected on the decisions to 0.1 mV, six decks a sample, and after_mv was the far edge of the bracket. `make offset-compare` still runs that bisection beside the lead (`signoff sim ... offset --at bisect=1`, 4 samples a corner), and `scripts/offset_table.py` tabulates both. Its run on commit f4ea304 (extracted comparator) gave:
 
@@ -237,7 +237,7 @@ The reader replays the search on the logged decisions, so each step must be at t
 
 ### Vote count and the search error
 
-A step whose threshold lies within a margin m = s/8 of the offset may go either way and then moves the result by at most one code, leaving at most s/2 + m = 0.83 mV. Every other step must go the right way, so the vote count is the smallest odd n for which the majority of n conversions at the margin is wrong with a probability of at most 1e-5 (`echelon.tester.vote_count`). A search step near its threshold is decided after NMAX loops, so sigma is the comparator's NMAX noise estimate, which the noise bench gives as 0.058, 0.071 and 0.078 mV at slow_cold, typ and fast_hot on the extracted core (an estimate from .noise, see Results). The procedure takes the largest, rounded up to 0.08 mV: 7 conversions a step and at most 0.1 ms a search. The search error that remains is s/2 + s/8 = 0.83 mV, which leaves 0.17 mV of the 1 mV after-trim budget for the drift from 1.2 V and 27 C to the operating corner. The offset bench measures the whole after-trim offset at every corner (see Results).
+A step whose threshold lies within a margin m = s/8 of the offset may go either way and then moves the result by at most one code, leaving at most s/2 + m = 0.83 mV. Every other step must go the right way, so the vote count is the smallest odd n for which the majority of n conversions at the margin is wrong with a probability of at most 1e-5 (`echelon.tester.vote_count`). A search step near its threshold is decided after NMAX loops, so sigma is the comparator's NMAX noise estimate, which the noise bench gives as 0.058, 0.071 and 0.078 mV at slow_cold, typ and fast_hot on the extracted core (an estimate from .noise, see Results). The procedure takes the largest, rounded up to 0.08 mV: 7 conversions a step and at most 0.1 ms a search. The search error that remains is s/2 + s/8 = 0.83 mV. This leaves 0.17 mV of the 1 mV limit of offset_after_trim for the error of the s/2 shift of TRIM_SEARCH and for the drift from 1.2 V and 27 C to the operating corner. The drift is not bounded to that, so a part whose search ended on a step decided within the margin can exceed 1 mV at a corner. The offset bench measures the sum with a noiseless search on its samples at every corner (see Results).
 
 ## Model
 
